@@ -1,0 +1,73 @@
+drucfoabiquad filter_ac
+.include $ROOT/circuit/drucfoabiquad.spice
+
+
+* supplies and sources
+vdd vdd 0 {vdd}
+vmid mid 0 {vref}
+rref mid vref 50
+vin src mid dc 0 ac 1
+rin src in 50
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+
+xf in lp bp hp br vref pd vdd 0 drucfoabiquad
+
+* output loads
+clp lp mid 1p
+rlp lp mid 10k
+cbp bp mid 1p
+rbp bp mid 10k
+chp hp mid 1p
+rhp hp mid 10k
+cbr br mid 1p
+rbr br mid 10k
+
+* r1 and c1 replicas
+vr1 r1a 0 dc 0 ac 1
+xr1rep r1a 0 0 rppd w=2u l={r1_l} b=0 m=1
+vc1 c1a 0 dc 0 ac 1
+xc1rep c1a 0 cap_cmim w={c_w} l={c_w} m=1
+vtyp typ 0 {r1c1_typ_ns}
+rtyp typ 0 1meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(in) v(mid) v(hp) v(bp) v(lp) v(br) v(xf.z2) v(xf.z3) v(typ) i(vr1) i(vc1)
+
+op
+let typ = v(typ)
+
+ac dec 200 100k 100meg
+let in = v(in) - v(mid)
+let hp = v(hp) - v(mid)
+let bp = v(bp) - v(mid)
+let lp = v(lp) - v(mid)
+let br = v(br) - v(mid)
+let z2 = v(xf.z2) - v(mid)
+let z3 = v(xf.z3) - v(mid)
+wrdata filter_ac.txt in hp bp lp br z2 z3
+let r1 = 1 / abs(real(i(vr1)[0]))
+let c1 = abs(imag(i(vc1)[0])) / (2 * pi * frequency[0])
+let r1c1_ns = real(r1 * c1 * 1e9)
+let r1c1_ratio = r1c1_ns / op1.typ
+let f_stop = 100e6
+print f_stop r1c1_ratio > filter_ac_scalars.txt
+print r1c1_ns r1c1_ratio
+
+alter rref = 1e-3
+ac dec 200 100k 100meg
+let in = v(in) - v(mid)
+let hp = v(hp) - v(mid)
+let bp = v(bp) - v(mid)
+let lp = v(lp) - v(mid)
+let br = v(br) - v(mid)
+let z2 = v(xf.z2) - v(mid)
+let z3 = v(xf.z3) - v(mid)
+wrdata filter_ac_vref0.txt in hp bp lp br z2 z3
+
+.endc
+.end

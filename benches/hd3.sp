@@ -1,0 +1,37 @@
+drucfoabiquad hd3
+.include $ROOT/circuit/drucfoabiquad.spice
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vref}
+rref mid vref 50
+vin src mid dc 0 sin(0 0.3 500k)
+rin src in 50
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+
+xf in lp bp hp br vref pd vdd 0 drucfoabiquad
+
+clp lp mid 1p
+rlp lp mid 10k
+cbp bp mid 1p
+rbp bp mid 10k
+chp hp mid 1p
+rhp hp mid 10k
+cbr br mid 1p
+rbr br mid 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(lp) v(mid)
+tran 2n 12u 0 2n
+let lp = v(lp) - v(mid)
+wrdata hd3.txt lp
+let t_stop = 12u
+let t_from = 4u
+let f = 500e3
+print t_stop f t_from > hd3_scalars.txt
+.endc
+.end

@@ -1,0 +1,50 @@
+drucfoabiquad startup
+.include $ROOT/circuit/drucfoabiquad.spice
+.param core_on=0
+
+vdd vdd 0 pwl(0 {vdd*core_on} 10u {vdd})
+vmid mid 0 {vref}
+rref mid vref 50
+vin src mid dc 0
+rin src in 50
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+
+xf in lp bp hp br vref pd vdd 0 drucfoabiquad
+
+clp lp mid 1p
+rlp lp mid 10k
+cbp bp mid 1p
+rbp bp mid 10k
+chp hp mid 1p
+rhp hp mid 10k
+cbr br mid 1p
+rbr br mid 10k
+
+* zero while the supply ramps, the core's running levels in the companion
+.ic v(xf.xbias.ngate)={0.9*core_on} v(xf.xbias.pgate)={(vdd-1.0)*core_on}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save i(vdd) @n.xf.xbias.xmst.nsg13_hv_nmos[ids]
+
+tran 5n 20u 0 20n
+let idd = -i(vdd)
+let istart = @n.xf.xbias.xmst.nsg13_hv_nmos[ids]
+wrdata startup.txt idd istart
+let t_stop = 20u
+let t_from = 15u
+let t_to = 20u
+print t_stop t_from t_to > startup_scalars.txt
+
+alterparam core_on=1
+reset
+tran 5n 20u 0 20n
+let idd = -i(vdd)
+let istart = @n.xf.xbias.xmst.nsg13_hv_nmos[ids]
+wrdata startup_ref.txt idd istart
+.endc
+.end

@@ -1,0 +1,39 @@
+drucfoabiquad supply
+.include $ROOT/circuit/drucfoabiquad.spice
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vref}
+rref mid vref 50
+vin src mid dc 0
+rin src in 50
+vpd pdsrc 0 pwl(0 0 5u 0 5.001u {vdd})
+rpd pdsrc pd 1k
+
+xf in lp bp hp br vref pd vdd 0 drucfoabiquad
+
+clp lp mid 1p
+rlp lp mid 10k
+cbp bp mid 1p
+rbp bp mid 10k
+chp hp mid 1p
+rhp hp mid 10k
+cbr br mid 1p
+rbr br mid 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save i(vdd)
+tran 5n 20u 0 20n
+let idd = -i(vdd)
+wrdata supply.txt idd
+let t_stop = 20u
+let active_from = 3u
+let active_to = 5u
+let pd_from = 15u
+let pd_to = 20u
+print t_stop active_from active_to pd_from pd_to > supply_scalars.txt
+.endc
+.end

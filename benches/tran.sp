@@ -1,0 +1,46 @@
+drucfoabiquad tran
+.include $ROOT/circuit/drucfoabiquad.spice
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vref}
+rref mid vref 50
+vin src mid dc 0 sin(0 0.1 1meg)
+rin src in 50
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+
+xf in lp bp hp br vref pd vdd 0 drucfoabiquad
+
+clp lp mid 1p
+rlp lp mid 10k
+cbp bp mid 1p
+rbp bp mid 10k
+chp hp mid 1p
+rhp hp mid 10k
+cbr br mid 1p
+rbr br mid 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(in) v(lp) v(mid)
+
+tran 2n 10u 0 2n
+let in = v(in) - v(mid)
+let lp = v(lp) - v(mid)
+wrdata tran_1mhz.txt in lp
+let t_stop = 10u
+let t_from = 4u
+let f_low = 1e6
+let f_high = 25e6
+print t_stop f_low f_high t_from > tran_scalars.txt
+
+alter @vin[sin] = [ 0 0.1 25meg ]
+tran 0.5n 10u 0 0.5n
+let in = v(in) - v(mid)
+let lp = v(lp) - v(mid)
+wrdata tran_25mhz.txt in lp
+.endc
+.end

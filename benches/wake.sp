@@ -1,0 +1,45 @@
+drucfoabiquad wake
+.include $ROOT/circuit/drucfoabiquad.spice
+.param pd_high={vdd}
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vref}
+rref mid vref 50
+vin src mid dc 0.2
+rin src in 50
+vpd pdsrc 0 pwl(0 {pd_high} 0.5u {pd_high} 0.501u 0)
+rpd pdsrc pd 1k
+
+xf in lp bp hp br vref pd vdd 0 drucfoabiquad
+
+clp lp mid 1p
+rlp lp mid 10k
+cbp bp mid 1p
+rbp bp mid 10k
+chp hp mid 1p
+rhp hp mid 10k
+cbr br mid 1p
+rbr br mid 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(lp) v(mid) v(pd) v(vdd)
+
+tran 1n 3.5u 0 2n
+let lp = v(lp) - v(mid)
+let pd = v(pd)
+wrdata wake.txt lp pd
+let t_stop = 3.5u
+let vdd = vecmax(v(vdd))
+print t_stop vdd > wake_scalars.txt
+
+alterparam pd_high=0
+reset
+tran 1n 3.5u 0 2n
+let lp = v(lp) - v(mid)
+wrdata wake_final.txt lp
+.endc
+.end

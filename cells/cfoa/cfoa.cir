@@ -1,0 +1,70 @@
+.subckt cfoa Y X Z W REF PD IBP IBN VDD VSS
+
+* bias inputs and mirrors
+XMN0 IBN IBN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ takes 20u from the bias cell
+XMP0 IBP IBP VDD VDD sg13_hv_pmos w=12u l=1u ng=2 $ gives 20u to the bias cell
+XMNS1 b IBN VSS VSS sg13_hv_nmos w=8u l=1u ng=2 $ 40u y shifter sink
+XMPS1 a IBP VDD VDD sg13_hv_pmos w=24u l=1u ng=4 $ 40u y shifter source
+XMNS2 bw IBN VSS VSS sg13_hv_nmos w=8u l=1u ng=2 $ 40u w shifter sink
+XMPS2 aw IBP VDD VDD sg13_hv_pmos w=24u l=1u ng=4 $ 40u w shifter source
+
+* cascode bias
+XMPC1 vcn IBP VDD VDD sg13_hv_pmos w=12u l=1u ng=2 $ 20u into the cascode diode
+XMNC1 vcn vcn VSS VSS sg13_hv_nmos w=1u l=2u ng=1 $ weak diode keeps the nmos mirror out of triode
+XMNC2 vcp IBN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ 20u out of the cascode diode
+XMPC2 vcp vcp VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1 $ small diode keeps the pmos mirror out of triode
+
+* y to x diamond
+XM1 VSS Y a a sg13_hv_pmos w=24u l=0.4u ng=4 $ y shifter, own well on its source
+XM3 VDD Y b b sg13_hv_nmos w=6u l=0.45u ng=2 $ y shifter, isolated well on its source
+XM2 d2 a X X sg13_hv_nmos w=24u l=0.45u ng=8 $ 4x xm3 so the x branch carries 160u
+XM4 d4 b X X sg13_hv_pmos w=96u l=0.4u ng=16 $ 4x xm1
+XDI1 b VDD VSS isolbox w=8u l=6u $ isolated well of xm3
+XDI2 X VDD VSS isolbox w=14u l=6u $ isolated well of xm2
+
+* x to z mirrors
+XMPA pa1 d2 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8 $ wide so d2 leaves xm2 room at 3.0 V
+XMPB d2 vcp pa1 VDD sg13_hv_pmos w=40u l=0.5u ng=8 $ low-voltage cascode
+XMPC pa2 d2 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8 $ 1:1 copy to z
+XMPD Z vcp pa2 VDD sg13_hv_pmos w=40u l=0.5u ng=8 $ output cascode
+XMNA na1 d4 VSS VSS sg13_hv_nmos w=16u l=0.5u ng=4 $ wide so d4 leaves xm4 room
+XMNB d4 vcn na1 VSS sg13_hv_nmos w=16u l=0.5u ng=4 $ low-voltage cascode
+XMNC na2 d4 VSS VSS sg13_hv_nmos w=16u l=0.5u ng=4 $ 1:1 copy to z
+XMND Z vcn na2 VSS sg13_hv_nmos w=16u l=0.5u ng=4 $ output cascode
+
+* z to w diamond
+XM1W VSS Z aw aw sg13_hv_pmos w=24u l=0.4u ng=4 $ w shifter, own well on its source
+XM3W VDD Z bw bw sg13_hv_nmos w=6u l=0.45u ng=2 $ w shifter, isolated well
+XM2W VDD aw W W sg13_hv_nmos w=24u l=0.45u ng=8 $ 160u output, rw near 300 ohm
+XM4W VSS bw W W sg13_hv_pmos w=96u l=0.4u ng=16 $ 160u output
+XDI3 bw VDD VSS isolbox w=8u l=6u $ isolated well of xm3w
+XDI4 W VDD VSS isolbox w=14u l=6u $ isolated well of xm2w
+
+* power down
+XMIP pdb PD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pd inverter, gate sees the full supply
+XMIN pdb PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ pd inverter
+XMPDN IBN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ nmos mirror gates to vss
+XMPDP IBP pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pmos mirror gates to vdd
+XMPDA a PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ xm2 off
+XMPDB b pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ xm4 off
+XMPDAW aw PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ xm2w off so w floats
+XMPDBW bw pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ xm4w off so w floats
+XMPDCN vcn PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ cascode gate to vss
+XMPDCP vcp pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ cascode gate to vdd
+XMPDD2 d2 pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pmos mirror gate to vdd
+XMPDD4 d4 PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ nmos mirror gate to vss
+XMZN Z PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks z on ref
+XMZP Z pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks z on ref
+
+* compensation
+XCC Z REF cap_cmim w=13u l=13u $ 0.25p sets the closed-loop bandwidth near 100 MHz
+
+* wire estimates
+Ccw_a a VSS 15f $ wire estimate
+Ccw_b b VSS 15f $ wire estimate
+Ccw_d2 d2 VSS 20f $ wire estimate
+Ccw_d4 d4 VSS 20f $ wire estimate
+Ccw_z Z VSS 30f $ wire estimate
+Ccw_aw aw VSS 15f $ wire estimate
+Ccw_bw bw VSS 15f $ wire estimate
+.ends

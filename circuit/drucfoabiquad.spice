@@ -1,0 +1,54 @@
+* drucfoabiquad universal biquad, hand-written top level
+
+.param r_sum_l=30.6u
+.param r1_l=25.2u
+.param c_w=57.7u
+.param rlead_l=1.2u
+.param r1c1_typ_ns=16.4677
+
+.subckt drucfoabiquad IN LP BP HP BR VREF PD VDD VSS
+
+* bias
+xbias PD ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 VDD VSS bias
+
+* hp summer
+x1 VREF x1 z1 HP VREF PD ibp1 ibn1 VDD VSS cfoa
+xrin IN x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrbp1 BP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrlp1 LP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrhp1 HP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
+
+* integrator 1
+x2 HP x2 z2 BP VREF PD ibp2 ibn2 VDD VSS cfoa
+xr1 x2 VREF VSS rppd w=2u l={r1_l} b=0 m=1
+xc1 z2 c1b cap_cmim w={c_w} l={c_w} m=1
+xrl1 c1b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
+
+* integrator 2, r2 is two r1 in series
+x3 BP x3 z3 LP VREF PD ibp3 ibn3 VDD VSS cfoa
+xr2a x3 r2m VSS rppd w=2u l={r1_l} b=0 m=1
+xr2b r2m VREF VSS rppd w=2u l={r1_l} b=0 m=1
+xc2 z3 c2b cap_cmim w={c_w} l={c_w} m=1
+xrl2 c2b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
+
+* notch summer
+x4 VREF x4 z4 BR VREF PD ibp4 ibn4 VDD VSS cfoa
+xrhp4 HP x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrlp4 LP x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrbr4 BR x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+
+* wire estimates
+ccw_hp HP VSS 40f
+ccw_bp BP VSS 40f
+ccw_lp LP VSS 40f
+ccw_br BR VSS 20f
+ccw_x1 x1 VSS 30f
+ccw_x2 x2 VSS 20f
+ccw_x3 x3 VSS 20f
+ccw_x4 x4 VSS 30f
+ccw_z2 z2 VSS 20f
+ccw_z3 z3 VSS 20f
+ccw_vref VREF VSS 60f
+ccw_in IN VSS 20f
+
+.ends

@@ -1,0 +1,111 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+MIN_ROWS = 20
+STOP_TOLERANCE = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+
+    # a trailing newline is normal, a blank line inside the file is not
+    lines = text.rstrip("\n").split("\n")
+    if lines == [""]:
+        raise MeasureError(f"{path}: empty")
+    return lines
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: non-finite value '{text}'")
+    return value
+
+
+def read_scalars(path, names):
+    values = {}
+    for number, line in enumerate(_lines(path), 1):
+        where = f"{path}:{number}"
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"{where}: expected 'name = value', got '{line.strip()}'")
+        if match[1] in values:
+            raise MeasureError(f"{where}: '{match[1]}' given twice")
+        values[match[1]] = _number(match[2], where)
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return {name: values[name] for name in names}
+
+
+def read_table(path, scale, names, stop, complex_values=False):
+    """Read a wrdata file and return the scale and a dict of the named vectors.
+
+    A complex vector is written as two adjacent columns of the same name
+    (real, imaginary). The scale must end at stop, which catches a run that
+    was cut short.
+    """
+    lines = _lines(path)
+    header = lines[0].split()
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: header must start with '{scale}', got '{lines[0].strip()[:40]}'")
+
+    # group the header into vectors
+    columns = {}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        width = 2 if index + 1 < len(header) and header[index + 1] == name else 1
+        if name in columns or name == scale:
+            raise MeasureError(f"{path}: column '{name}' appears more than once")
+        columns[name] = (index, width)
+        index += width
+
+    wanted = 2 if complex_values else 1
+    for name in names:
+        if name not in columns:
+            raise MeasureError(f"{path}: no column '{name}'")
+        if columns[name][1] != wanted:
+            kind = "complex" if complex_values else "real"
+            raise MeasureError(f"{path}: column '{name}' is not {kind}")
+
+    # rows
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        rows.append([_number(field, f"{path}:{number}") for field in fields])
+    if len(rows) < MIN_ROWS:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
+    data = np.array(rows)
+
+    x = data[:, 0]
+    steps = np.nonzero(np.diff(x) <= 0)[0]
+    if steps.size:
+        raise MeasureError(f"{path}:{steps[0] + 3}: {scale} does not increase")
+    if abs(x[-1] - stop) > STOP_TOLERANCE * abs(stop):
+        raise MeasureError(f"{path}: {scale} ends at {x[-1]:.9g}, the run was set to stop at {stop:.9g}")
+
+    vectors = {}
+    for name in names:
+        index, width = columns[name]
+        vectors[name] = data[:, index] + 1j * data[:, index + 1] if width == 2 else data[:, index]
+    return x, vectors

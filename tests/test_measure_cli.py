@@ -1,0 +1,142 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import log_sweep, time_grid, write_scalars, write_table
+
+ROOT = Path(__file__).resolve().parents[1]
+DELAYS = (1e-9, 2e-9, 0.5e-9)
+
+
+def filter_ac(folder):
+    f = log_sweep(1e5, 100e6, 200)
+    s, w0, q = 2j * math.pi * f, 2 * math.pi * 4.9e6, 0.7
+    summer, integrator1, integrator2 = (np.exp(-s * delay) for delay in DELAYS)
+    k1 = w0 / q / s * integrator1
+    k2 = w0 * q / s * integrator2
+    hp = -0.99 * summer / (1 + summer * k1 * (1 + k2))
+    notch = (s**2 + w0**2) / (s**2 + w0 / q * s + w0**2)
+    nodes = {"in": np.full_like(s, 0.99), "hp": hp, "bp": k1 * hp, "lp": k1 * k2 * hp,
+             "br": notch + 0.01, "z2": k1 * hp / 0.97, "z3": k1 * k2 * hp / 0.95}
+    write_table(folder / "filter_ac.txt", "frequency", f, nodes)
+    write_table(folder / "filter_ac_vref0.txt", "frequency", f, nodes | {"br": notch + 0.02})
+    write_scalars(folder / "filter_ac_scalars.txt", f_stop=100e6, r1c1_ratio=1.02)
+    lag = [2 * math.pi * 5e6 * delay * 1e3 for delay in DELAYS]
+    return {"hp_excess_mrad": (lag[0], 0.5), "int1_excess_mrad": (lag[1], 0.5), "int2_excess_mrad": (lag[2], 0.5),
+            "bp_z2_1mhz": (0.97, 1e-4), "lp_z3_1mhz": (0.95, 1e-4), "notch_db": (40.09, 0.1),
+            "notch_vref_delta_db": (20 * math.log10(0.02 / 0.01), 0.1), "f_notch_mhz": (4.9, 0.005)}
+
+
+def cfoa_gain2(folder, pole=150e6):
+    f = log_sweep(1e5, 2e9, 100)
+    s, w0 = 2j * math.pi * f, 2 * math.pi * pole
+    write_table(folder / "cfoa_gain2.txt", "frequency", f, {"out": 2 / (1 + s / w0)})
+    write_scalars(folder / "cfoa_gain2_scalars.txt", f_stop=2e9)
+    return {"gain_db": (6.0206, 1e-3), "bw_mhz": (pole / 1e6, 1), "peak_db": (0, 0)}
+
+
+def wake(folder, rising=False):
+    t = time_grid(4e-6, 4000)
+    t0, tau = 1.005e-6, 100e-9
+    pd = np.interp(t, [0, 1e-6, 1.01e-6, 4e-6], [0, 0, 3.3, 3.3] if rising else [3.3, 3.3, 0, 0])
+    lp = np.where(t > t0, 0.2 * (1 - np.exp(-(t - t0) / tau)), 0)
+    write_table(folder / "wake.txt", "time", t, {"lp": lp, "pd": pd})
+    write_table(folder / "wake_final.txt", "time", t, {"lp": np.full_like(t, 0.2004)})
+    write_scalars(folder / "wake_scalars.txt", t_stop=4e-6, vdd=3.3)
+    settle = tau * math.log(0.2 / (0.2 - 0.99 * 0.2004)) * 1e6
+    return {"settle_us": (settle, 0.005), "lp_final_mv": (200.4, 1e-3), "lp_step_match_mv": (-0.4, 1e-3)}
+
+
+def supply(folder):
+    t = np.concatenate([np.linspace(0, 2e-6, 2000), np.linspace(2e-6, 8e-6, 40)[1:]])
+    idd = np.where(t < 4e-6, 2e-3 + 1e-3 * t / 8e-6, 0.5e-6 + 0.1e-6 * t / 8e-6)
+    write_table(folder / "supply.txt", "time", t, {"idd": idd})
+    write_scalars(folder / "supply_scalars.txt", t_stop=8e-6, active_from=1e-6, active_to=3e-6, pd_from=5e-6,
+                  pd_to=7e-6)
+    return {"active_ma": (2.25, 1e-6), "pd_ua": (0.575, 1e-6)}
+
+
+def startup(folder):
+    t = time_grid(10e-6, 500)
+    write_table(folder / "startup.txt", "time", t, {"idd": 1.5e-3 + 0 * t, "istart": 3e-6 * t / 9e-6})
+    write_table(folder / "startup_ref.txt", "time", t, {"idd": 1.48e-3 + 0 * t, "istart": 0 * t})
+    write_scalars(folder / "startup_scalars.txt", t_stop=10e-6, t_from=8e-6, t_to=10e-6)
+    return {"idd_ratio": (1.5 / 1.48, 1e-6), "idd_ua": (1500, 1e-3), "idd_ref_ua": (1480, 1e-3),
+            "startup_branch_ua": (3.0, 1e-6)}
+
+
+def tran(folder, t_from=0.5e-6):
+    t = time_grid(6e-6, 6000)
+    for name, frequency, gain_db in (("1mhz", 1e6, -0.2), ("25mhz", 25e6, -30)):
+        w = 2 * math.pi * frequency
+        source = 0.1 * np.sin(w * t)
+        lp = 0.05 + 0.1 * 10 ** (gain_db / 20) * np.sin(w * t - 1) + 1e-3 * np.sin(3 * w * t)
+        write_table(folder / f"tran_{name}.txt", "time", t, {"in": source, "lp": lp})
+    write_scalars(folder / "tran_scalars.txt", t_stop=6e-6, f_low=1e6, f_high=25e6, t_from=t_from)
+    return {"lp_1mhz_db": (-0.2, 0.01), "lp_25mhz_db": (-30, 0.05)}
+
+
+def hd3(folder, t_stop=12e-6):
+    t = time_grid(12e-6, 1500)
+    w = 2 * math.pi * 500e3
+    lp = 0.3 * (np.sin(w * t) + 10 ** (-45 / 20) * np.cos(2 * w * t) + 10 ** (-60 / 20) * np.sin(3 * w * t + 0.4))
+    write_table(folder / "hd3.txt", "time", t, {"lp": lp})
+    write_scalars(folder / "hd3_scalars.txt", t_stop=t_stop, f=500e3, t_from=2e-6)
+    return {"hd3_dbc": (-60, 0.1), "hd2_dbc": (-45, 0.05)}
+
+
+def run(bench, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "measure", bench], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("build", [filter_ac, cfoa_gain2, wake, supply, startup, tran, hd3])
+def test_good_run(tmp_path, build):
+    expected = build(tmp_path)
+    result = run(build.__name__, tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    for name, (value, tolerance) in expected.items():
+        assert float(figures[name]) == pytest.approx(value, rel=1e-5, abs=tolerance), name
+    if build is filter_ac:
+        assert float(figures["f0_norm_mhz"]) == pytest.approx(float(figures["f0_mhz"]) * 1.02, rel=1e-5)
+
+
+def _delete(name):
+    return lambda folder: (folder / name).unlink()
+
+
+def _garble(name):
+    def change(folder):
+        lines = (folder / name).read_text().splitlines()
+        lines[30] = lines[30].replace("e", "#", 1)
+        (folder / name).write_text("\n".join(lines) + "\n")
+    return change
+
+
+@pytest.mark.parametrize("bench, build, spoil, message", [
+    ("filter_ac", filter_ac, _delete("filter_ac_vref0.txt"), "missing"),
+    ("filter_ac", filter_ac, _garble("filter_ac.txt"), "not a number"),
+    ("cfoa_gain2", lambda folder: cfoa_gain2(folder, pole=5e9), None, "never falls"),
+    ("wake", lambda folder: wake(folder, rising=True), None, "PD starts below"),
+    ("supply", supply, lambda folder: write_scalars(folder / "supply_scalars.txt", t_stop=8e-6), "missing"),
+    ("startup", startup, _delete("startup_ref.txt"), "missing"),
+    ("tran", lambda folder: tran(folder, t_from=2e-6), None, "whole cycles"),
+    ("hd3", lambda folder: hd3(folder, t_stop=13e-6), None, "ends at"),
+])
+def test_bad_run(tmp_path, bench, build, spoil, message):
+    build(tmp_path)
+    if spoil:
+        spoil(tmp_path)
+    result = run(bench, tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert message in result.stderr
+
+
+def test_usage(tmp_path):
+    assert run("filter", tmp_path).returncode == 2
