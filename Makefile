@@ -48,3 +48,17 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+CROSSING_CORNERS := ss_3v0_85c ff_3v0_85c ff_3v0_m40c ss_3v0_m40c_rcbcs ff_3v6_85c_rcwcs sf_3v0_m40c fs_3v0_m40c sf_3v6_85c fs_3v6_85c
+CROSSING_BENCHES := cfoa_dc startup wake filter_ac filter_dc
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+.PHONY: crossings
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+			--out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1 \
+			|| echo "$$bench $$corner: failed, see build/crossings/$${bench}_$$corner.log"; \
+		grep -h "^$$bench $$corner" build/crossings/$${bench}_$$corner.log || true; \
+	done; done

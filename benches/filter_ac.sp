@@ -58,6 +58,26 @@ let f_stop = 100e6
 print f_stop r1c1_ratio > filter_ac_scalars.txt
 print r1c1_ns r1c1_ratio
 
+* outputs without their 10 kOhm loads
+alter rlp = 1e9
+alter rbp = 1e9
+alter rhp = 1e9
+alter rbr = 1e9
+ac dec 200 100k 100meg
+let in = v(in) - v(mid)
+let hp = v(hp) - v(mid)
+let bp = v(bp) - v(mid)
+let lp = v(lp) - v(mid)
+let br = v(br) - v(mid)
+let z2 = v(xf.z2) - v(mid)
+let z3 = v(xf.z3) - v(mid)
+wrdata filter_ac_open.txt in hp bp lp br z2 z3
+
+* loads back, vref source at 0 ohm
+alter rlp = 10k
+alter rbp = 10k
+alter rhp = 10k
+alter rbr = 10k
 alter rref = 1e-3
 ac dec 200 100k 100meg
 let in = v(in) - v(mid)

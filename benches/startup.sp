@@ -2,8 +2,9 @@ drucfoabiquad startup
 .include $ROOT/circuit/drucfoabiquad.spice
 .param core_on=0
 
+* the mid-rail reference ramps with the supply, as a divider from vdd would
 vdd vdd 0 pwl(0 {vdd*core_on} 10u {vdd})
-vmid mid 0 {vref}
+vmid mid 0 pwl(0 {vref*core_on} 10u {vref})
 rref mid vref 50
 vin src mid dc 0
 rin src in 50

@@ -4,7 +4,8 @@ drucfoabiquad supply
 vdd vdd 0 {vdd}
 vmid mid 0 {vref}
 rref mid vref 50
-vin src mid dc 0
+* in pd, in is pulled to each rail in turn
+vin src mid pwl(0 0 20u 0 20.001u {-vref} 30u {-vref} 30.001u {vdd-vref} 40u {vdd-vref})
 rin src in 50
 vpd pdsrc 0 pwl(0 0 5u 0 5.001u {vdd})
 rpd pdsrc pd 1k
@@ -26,14 +27,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save i(vdd)
-tran 5n 20u 0 20n
+tran 5n 40u 0 20n
 let idd = -i(vdd)
 wrdata supply.txt idd
-let t_stop = 20u
+let t_stop = 40u
 let active_from = 3u
 let active_to = 5u
 let pd_from = 15u
 let pd_to = 20u
-print t_stop active_from active_to pd_from pd_to > supply_scalars.txt
+let pd_in_low_from = 25u
+let pd_in_low_to = 30u
+let pd_in_high_from = 35u
+let pd_in_high_to = 40u
+print t_stop active_from active_to pd_from pd_to pd_in_low_from pd_in_low_to pd_in_high_from pd_in_high_to > supply_scalars.txt
 .endc
 .end

@@ -7,7 +7,8 @@ vmid mid 0 {vref}
 rref mid vref 50
 vin src mid dc 0.2
 rin src in 50
-vpd pdsrc 0 pwl(0 {pd_high} 0.5u {pd_high} 0.501u 0)
+* pd rises after an active start and falls again once every pd node has reached its rail
+vpd pdsrc 0 pwl(0 0 0.5u 0 0.501u {pd_high} 5.5u {pd_high} 5.501u 0)
 rpd pdsrc pd 1k
 
 xf in lp bp hp br vref pd vdd 0 drucfoabiquad
@@ -28,17 +29,17 @@ set wr_vecnames
 option numdgt=7
 save v(lp) v(mid) v(pd) v(vdd)
 
-tran 1n 3.5u 0 2n
+tran 1n 8.5u 1u 1n
 let lp = v(lp) - v(mid)
 let pd = v(pd)
 wrdata wake.txt lp pd
-let t_stop = 3.5u
+let t_stop = 8.5u
 let vdd = vecmax(v(vdd))
 print t_stop vdd > wake_scalars.txt
 
 alterparam pd_high=0
 reset
-tran 1n 3.5u 0 2n
+tran 1n 8.5u 1u 1n
 let lp = v(lp) - v(mid)
 wrdata wake_final.txt lp
 .endc

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Type out an xschem schematic and symbol from a cell's device list.
-
-The device list is a SPICE subcircuit (CELL.cir).  Each device becomes a kit
-symbol on a grid with a net label on every pin, and the text after '$' on its
-line is placed beside it as the sizing note.
-"""
+"""Type out an xschem schematic and symbol from a cell's SPICE device list."""
 import re
 import sys
 from pathlib import Path

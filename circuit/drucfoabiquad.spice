@@ -1,18 +1,18 @@
 * drucfoabiquad universal biquad, hand-written top level
 
-.param r_sum_l=30.6u
-.param r1_l=25.2u
-.param c_w=57.7u
-.param rlead_l=1.2u
-.param r1c1_typ_ns=16.4677
+.param r_sum_l=30.6u $ 4.0k summing resistors
+.param r1_l=25.2u $ r1 near 3.3k, centres f0 at 5.0 MHz with rx, cz and the loaded w gains
+.param c_w=57.7u $ c1 = c2 near 5 pF
+.param rlead_l=1.2u $ about 190 ohm lead in series with c1 and c2 against the summer's lag
+.param r1c1_typ_ns=16.4677 $ r1 c1 of the filter_ac replicas at tt
 
 .subckt drucfoabiquad IN LP BP HP BR VREF PD VDD VSS
 
 * bias
-xbias PD ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 VDD VSS bias
+xbias PD ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 VREF ys VDD VSS bias
 
 * hp summer
-x1 VREF x1 z1 HP VREF PD ibp1 ibn1 VDD VSS cfoa
+x1 ys x1 z1 HP VREF PD ibp1 ibn1 VDD VSS cfoa
 xrin IN x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrbp1 BP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrlp1 LP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
@@ -32,12 +32,12 @@ xc2 z3 c2b cap_cmim w={c_w} l={c_w} m=1
 xrl2 c2b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
 
 * notch summer
-x4 VREF x4 z4 BR VREF PD ibp4 ibn4 VDD VSS cfoa
+x4 ys x4 z4 BR VREF PD ibp4 ibn4 VDD VSS cfoa
 xrhp4 HP x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrlp4 LP x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrbr4 BR x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 
-* wire estimates
+* wire estimates between blocks
 ccw_hp HP VSS 40f
 ccw_bp BP VSS 40f
 ccw_lp LP VSS 40f
@@ -50,5 +50,6 @@ ccw_z2 z2 VSS 20f
 ccw_z3 z3 VSS 20f
 ccw_vref VREF VSS 60f
 ccw_in IN VSS 20f
+ccw_ys ys VSS 30f
 
 .ends

@@ -2,36 +2,48 @@ import math
 
 import numpy as np
 
-from . import figures
-from .reader import MeasureError, read_scalars, read_table
+from . import figures, netlist
+from .reader import MeasureError, read_last_row, read_scalars, read_table
 
 FILTER_NODES = ("in", "hp", "bp", "lp", "br", "z2", "z3")
+
+# rating of the sg13_hv devices, and the shortest gate lengths that may see the full 3.6 V across the oxide
+MOS_RATING_V = 3.3
+FULL_SUPPLY_GATE_L = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
+STRESS_NAMES = ("vds_v", "vgs_v", "vgd_v", "vgb_v")
 
 
 def filter_ac(folder):
     scalars = read_scalars(folder / "filter_ac_scalars.txt", ("f_stop", "r1c1_ratio"))
     if not scalars["r1c1_ratio"] > 0:
         raise MeasureError(f"r1c1_ratio is {scalars['r1c1_ratio']:g}, must be positive")
-    f, v = read_table(folder / "filter_ac.txt", "frequency", FILTER_NODES, scalars["f_stop"], complex_values=True)
-    f_vref0, v_vref0 = read_table(folder / "filter_ac_vref0.txt", "frequency", FILTER_NODES, scalars["f_stop"],
-                                  complex_values=True)
+    runs = {}
+    for run, name in (("loaded", "filter_ac.txt"), ("open", "filter_ac_open.txt"), ("vref0", "filter_ac_vref0.txt")):
+        runs[run] = read_table(folder / name, "frequency", FILTER_NODES, scalars["f_stop"], complex_values=True)
+    f, v = runs["loaded"]
     if f[0] <= 0:
         raise MeasureError("sweep starts at a non-positive frequency")
 
-    f0, peak_db = figures.bandpass_peak(f, v["bp"])
+    results = {}
+    for run, suffix in (("loaded", ""), ("open", "_open"), ("vref0", "_vref0")):
+        f_run, v_run = runs[run]
+        f0, peak_db = figures.bandpass_peak(f_run, v_run["bp"])
+        results[f"f0{suffix}_mhz"] = f0 / 1e6
+        results[f"f0{suffix}_norm_mhz"] = f0 / 1e6 * scalars["r1c1_ratio"]
+        results[f"q{suffix}"] = figures.quality_factor(f_run, v_run["bp"], f0, peak_db)
+        if run == "loaded":
+            results["bp_peak_db"] = peak_db
+
     notch_db, f_notch = figures.notch(f, v["br"])
-    notch_vref0_db, _ = figures.notch(f_vref0, v_vref0["br"])
+    notch_vref0_db, _ = figures.notch(runs["vref0"][0], runs["vref0"][1]["br"])
 
-    # excess phase at 5 MHz, positive for lag
-    summer = figures.excess_lag(f, v["hp"] / -(v["in"] + v["bp"] + v["lp"]), 0.0, 5e6)
-    integrator1 = figures.excess_lag(f, v["bp"] / v["hp"], -math.pi / 2, 5e6)
-    integrator2 = figures.excess_lag(f, v["lp"] / v["bp"], -math.pi / 2, 5e6)
+    # excess phase at 5 MHz, positive for lag, from the run whose vref is the bench's mid-rail
+    f_ideal, ideal = runs["vref0"]
+    summer = figures.excess_lag(f_ideal, ideal["hp"] / -(ideal["in"] + ideal["bp"] + ideal["lp"]), 0.0, 5e6)
+    integrator1 = figures.excess_lag(f_ideal, ideal["bp"] / ideal["hp"], -math.pi / 2, 5e6)
+    integrator2 = figures.excess_lag(f_ideal, ideal["lp"] / ideal["bp"], -math.pi / 2, 5e6)
 
-    return {
-        "f0_mhz": f0 / 1e6,
-        "f0_norm_mhz": f0 / 1e6 * scalars["r1c1_ratio"],
-        "q": figures.quality_factor(f, v["bp"], f0, peak_db),
-        "bp_peak_db": peak_db,
+    return results | {
         "notch_db": notch_db,
         "notch_vref0_db": notch_vref0_db,
         "notch_vref_delta_db": notch_db - notch_vref0_db,
@@ -65,21 +77,30 @@ def wake(folder):
     if not band > 0:
         raise MeasureError("final low-pass output is zero, no band to settle into")
     if abs(end - final) > band:
-        raise MeasureError(f"wake run ends at {end * 1e3:.4g} mV, outside 1% of the final {final * 1e3:.4g} mV")
+        # never settled in the run, so the whole window is a lower bound that fails any shorter limit
+        settle = t[-1] - t0
+    else:
+        settle = figures.settle_time(t, v["lp"], t0, final, band)
 
     return {
-        "settle_us": figures.settle_time(t, v["lp"], t0, final, band) * 1e6,
+        "settle_us": settle * 1e6,
         "lp_final_mv": final * 1e3,
         "lp_step_match_mv": (end - final) * 1e3,
     }
 
 
 def supply(folder):
-    scalars = read_scalars(folder / "supply_scalars.txt", ("t_stop", "active_from", "active_to", "pd_from", "pd_to"))
+    windows = ("active", "pd", "pd_in_low", "pd_in_high")
+    names = ("t_stop",) + tuple(f"{window}_{edge}" for window in windows for edge in ("from", "to"))
+    scalars = read_scalars(folder / "supply_scalars.txt", names)
     t, v = read_table(folder / "supply.txt", "time", ("idd",), scalars["t_stop"])
+    mean = {window: figures.window_mean(t, v["idd"], scalars[f"{window}_from"], scalars[f"{window}_to"])
+            for window in windows}
     return {
-        "active_ma": figures.window_mean(t, v["idd"], scalars["active_from"], scalars["active_to"]) * 1e3,
-        "pd_ua": figures.window_mean(t, v["idd"], scalars["pd_from"], scalars["pd_to"]) * 1e6,
+        "active_ma": mean["active"] * 1e3,
+        "pd_ua": mean["pd"] * 1e6,
+        "pd_in_low_ua": mean["pd_in_low"] * 1e6,
+        "pd_in_high_ua": mean["pd_in_high"] * 1e6,
     }
 
 
@@ -124,6 +145,45 @@ def hd3(folder):
     }
 
 
+def _write_stressed(path, rows):
+    width = max([len("path")] + [len(device.path) for device, _ in rows])
+    lines = [f"{'path':<{width}}  {'model':<12}  {'l_um':>6}" + "".join(f"  {name:>7}" for name in STRESS_NAMES)]
+    for device, volts in rows:
+        lines.append(f"{device.path:<{width}}  {device.model:<12}  {device.l * 1e6:6.3g}"
+                     + "".join(f"  {value:7.4f}" for value in volts))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def pd_stress(folder):
+    scalars = read_scalars(folder / "pd_stress_scalars.txt", ("t_stop", "vdd"))
+    voltages = read_last_row(folder / "pd_stress_nodes.txt", "time", scalars["t_stop"])
+    voltages["0"] = 0.0
+    devices = netlist.mos_devices(folder / "run.sp")
+
+    stresses = []
+    for device in devices:
+        for net in device.nets:
+            if net not in voltages:
+                raise MeasureError(f"net {net} of {device.path} has no voltage in pd_stress_nodes.txt")
+        drain, gate, source, bulk = (voltages[net] for net in device.nets)
+        stresses.append((device, (abs(drain - source), abs(gate - source), abs(gate - drain), abs(gate - bulk))))
+
+    stressed = [(device, volts) for device, volts in stresses if max(volts[:3]) > MOS_RATING_V]
+
+    # allow for rounding in the suffix scaling, so a length of exactly the limit passes
+    violations = [device for device, volts in stressed
+                  if max(volts[1:3]) > MOS_RATING_V and device.l < FULL_SUPPLY_GATE_L[device.model] - 1e-12]
+
+    stressed.sort(key=lambda row: (-max(row[1][:3]), row[0].path))
+    _write_stressed(folder / "pd_stress_devices.txt", stressed)
+    return {
+        "pd_max_vds_v": max(volts[0] for _, volts in stresses),
+        "pd_max_vgs_v": max(max(volts[1:3]) for _, volts in stresses),
+        "pd_devices_over_3v3": len(stressed),
+        "pd_vgs_rule_violations": len(violations),
+    }
+
+
 BENCHES = {
     "filter_ac": filter_ac,
     "cfoa_gain2": cfoa_gain2,
@@ -132,6 +192,7 @@ BENCHES = {
     "startup": startup,
     "tran": tran,
     "hd3": hd3,
+    "pd_stress": pd_stress,
 }
 
 

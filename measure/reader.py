@@ -109,3 +109,44 @@ def read_table(path, scale, names, stop, complex_values=False):
         index, width = columns[name]
         vectors[name] = data[:, index] + 1j * data[:, index + 1] if width == 2 else data[:, index]
     return x, vectors
+
+
+def read_last_row(path, scale, stop):
+    """Read a wrdata file of real vectors and return the last row as a dict by lower-case name.
+
+    Columns whose name holds '#' (branch currents, device-internal nodes) are
+    left out. A write of all vectors lists the scale once more, and that copy
+    is dropped too.
+    """
+    lines = _lines(path)
+    header = lines[0].split()
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: header must start with '{scale}', got '{lines[0].strip()[:40]}'")
+
+    # columns to keep
+    columns = {}
+    for index, name in enumerate(header[1:], 1):
+        name = name.lower()
+        if "#" in name or name == scale:
+            continue
+        if name in columns:
+            raise MeasureError(f"{path}: column '{name}' appears more than once")
+        columns[name] = index
+
+    # rows
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        rows.append([_number(field, f"{path}:{number}") for field in fields])
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least 2 needed")
+
+    x = [row[0] for row in rows]
+    for number, (before, after) in enumerate(zip(x, x[1:]), 3):
+        if after <= before:
+            raise MeasureError(f"{path}:{number}: {scale} does not increase")
+    if abs(x[-1] - stop) > STOP_TOLERANCE * abs(stop):
+        raise MeasureError(f"{path}: {scale} ends at {x[-1]:.9g}, the run was set to stop at {stop:.9g}")
+    return {name: rows[-1][index] for name, index in columns.items()}

@@ -25,6 +25,7 @@ def filter_ac(folder):
              "br": notch + 0.01, "z2": k1 * hp / 0.97, "z3": k1 * k2 * hp / 0.95}
     write_table(folder / "filter_ac.txt", "frequency", f, nodes)
     write_table(folder / "filter_ac_vref0.txt", "frequency", f, nodes | {"br": notch + 0.02})
+    write_table(folder / "filter_ac_open.txt", "frequency", f, nodes)
     write_scalars(folder / "filter_ac_scalars.txt", f_stop=100e6, r1c1_ratio=1.02)
     lag = [2 * math.pi * 5e6 * delay * 1e3 for delay in DELAYS]
     return {"hp_excess_mrad": (lag[0], 0.5), "int1_excess_mrad": (lag[1], 0.5), "int2_excess_mrad": (lag[2], 0.5),
@@ -57,8 +58,9 @@ def supply(folder):
     idd = np.where(t < 4e-6, 2e-3 + 1e-3 * t / 8e-6, 0.5e-6 + 0.1e-6 * t / 8e-6)
     write_table(folder / "supply.txt", "time", t, {"idd": idd})
     write_scalars(folder / "supply_scalars.txt", t_stop=8e-6, active_from=1e-6, active_to=3e-6, pd_from=5e-6,
-                  pd_to=7e-6)
-    return {"active_ma": (2.25, 1e-6), "pd_ua": (0.575, 1e-6)}
+                  pd_to=7e-6, pd_in_low_from=5e-6, pd_in_low_to=6e-6, pd_in_high_from=7e-6, pd_in_high_to=8e-6)
+    return {"active_ma": (2.25, 1e-6), "pd_ua": (0.575, 1e-6), "pd_in_low_ua": (0.56875, 1e-6),
+            "pd_in_high_ua": (0.59375, 1e-6)}
 
 
 def startup(folder):
@@ -105,6 +107,8 @@ def test_good_run(tmp_path, build):
         assert float(figures[name]) == pytest.approx(value, rel=1e-5, abs=tolerance), name
     if build is filter_ac:
         assert float(figures["f0_norm_mhz"]) == pytest.approx(float(figures["f0_mhz"]) * 1.02, rel=1e-5)
+        for suffix in ("_open", "_vref0"):
+            assert float(figures[f"f0{suffix}_mhz"]) == pytest.approx(float(figures["f0_mhz"]), rel=1e-9)
 
 
 def _delete(name):
@@ -121,6 +125,7 @@ def _garble(name):
 
 @pytest.mark.parametrize("bench, build, spoil, message", [
     ("filter_ac", filter_ac, _delete("filter_ac_vref0.txt"), "missing"),
+    ("filter_ac", filter_ac, _delete("filter_ac_open.txt"), "missing"),
     ("filter_ac", filter_ac, _garble("filter_ac.txt"), "not a number"),
     ("cfoa_gain2", lambda folder: cfoa_gain2(folder, pole=5e9), None, "never falls"),
     ("wake", lambda folder: wake(folder, rising=True), None, "PD starts below"),
@@ -140,3 +145,13 @@ def test_bad_run(tmp_path, bench, build, spoil, message):
 
 def test_usage(tmp_path):
     assert run("filter", tmp_path).returncode == 2
+
+
+def test_wake_that_never_settles_reports_the_whole_window(tmp_path):
+    wake(tmp_path)
+    write_table(tmp_path / "wake_final.txt", "time", time_grid(4e-6, 4000), {"lp": np.full(4000, -0.2)})
+    result = run("wake", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["settle_us"]) == pytest.approx(4 - 1.005, abs=0.01)
+    assert float(figures["lp_step_match_mv"]) == pytest.approx(400, abs=1)

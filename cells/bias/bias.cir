@@ -1,4 +1,4 @@
-.subckt bias PD IBP1 IBP2 IBP3 IBP4 IBN1 IBN2 IBN3 IBN4 VDD VSS
+.subckt bias PD IBP1 IBP2 IBP3 IBP4 IBN1 IBN2 IBN3 IBN4 REF YS VDD VSS
 
 XMINVP pdb PD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pd inverter, full-swing gate
 XMINVN pdb PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ pd inverter, full-swing gate
@@ -47,5 +47,21 @@ XMSRC3 pmid3 pgate VDD VDD sg13_hv_pmos w=24u l=2u ng=2 $ 1:1 copy of XMP2
 XMSRCC3 IBN3 pcas pmid3 VDD sg13_hv_pmos w=24u l=1u ng=2 $ cascode, pd stack
 XMSRC4 pmid4 pgate VDD VDD sg13_hv_pmos w=24u l=2u ng=2 $ 1:1 copy of XMP2
 XMSRCC4 IBN4 pcas pmid4 VDD sg13_hv_pmos w=24u l=1u ng=2 $ cascode, pd stack
+
+XMRS rsrc pgate VDD VDD sg13_hv_pmos w=48u l=2u ng=4 $ about 42u into the offset replica
+XMRSC ar pcas rsrc VDD sg13_hv_pmos w=48u l=1u ng=4 $ cascode, pd stack
+XMRK rsnk ngate VSS VSS sg13_hv_nmos w=16u l=2u ng=2 $ about 42u out of the offset replica
+XMRKC br ncas rsnk VSS sg13_hv_nmos w=16u l=1u ng=2 $ cascode, pd stack
+XMR2 ar ar REF REF sg13_hv_nmos w=6u l=0.45u ng=2 $ quarter of the cfoa x device xm2, source held on ref
+XMR4 br br REF REF sg13_hv_pmos w=24u l=0.4u ng=4 $ quarter of the cfoa x device xm4, source held on ref
+XMR1 YS YS ar ar sg13_hv_pmos w=5u l=0.4u ng=1 $ near a quarter of the cfoa y shifter xm1, trimmed for zero offset at tt
+XMR3 YS YS br br sg13_hv_nmos w=1.8u l=0.45u ng=1 $ near a quarter of the cfoa y shifter xm3, trimmed for zero offset at tt
+XDR2 REF VDD VSS isolbox w=6u l=5u $ isolated well of xmr2
+XDR3 br VDD VSS isolbox w=5u l=5u $ isolated well of xmr3
+XCYS YS REF cap_cmim w=26u l=26u $ 1p keeps ys quiet against the summers' y gates
+XMRPA ar PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks the replica on ref in pd so no well floats
+XMRPB br pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks the replica on ref in pd
+XMYSN YS PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks ys on ref in pd
+XMYSP YS pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks ys on ref in pd
 
 .ends

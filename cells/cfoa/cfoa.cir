@@ -15,8 +15,8 @@ XMNC2 vcp IBN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ 20u out of the cascode diode
 XMPC2 vcp vcp VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1 $ small diode keeps the pmos mirror out of triode
 
 * y to x diamond
-XM1 VSS Y a a sg13_hv_pmos w=24u l=0.4u ng=4 $ y shifter, own well on its source
-XM3 VDD Y b b sg13_hv_nmos w=6u l=0.45u ng=2 $ y shifter, isolated well on its source
+XM1 m1d Y a a sg13_hv_pmos w=24u l=0.4u ng=4 $ y shifter, own well on its source
+XM3 m3d Y b b sg13_hv_nmos w=6u l=0.45u ng=2 $ y shifter, isolated well on its source
 XM2 d2 a X X sg13_hv_nmos w=24u l=0.45u ng=8 $ 4x xm3 so the x branch carries 160u
 XM4 d4 b X X sg13_hv_pmos w=96u l=0.4u ng=16 $ 4x xm1
 XDI1 b VDD VSS isolbox w=8u l=6u $ isolated well of xm3
@@ -33,8 +33,8 @@ XMNC na2 d4 VSS VSS sg13_hv_nmos w=16u l=0.5u ng=4 $ 1:1 copy to z
 XMND Z vcn na2 VSS sg13_hv_nmos w=16u l=0.5u ng=4 $ output cascode
 
 * z to w diamond
-XM1W VSS Z aw aw sg13_hv_pmos w=24u l=0.4u ng=4 $ w shifter, own well on its source
-XM3W VDD Z bw bw sg13_hv_nmos w=6u l=0.45u ng=2 $ w shifter, isolated well
+XM1W m1wd Z aw aw sg13_hv_pmos w=24u l=0.4u ng=4 $ w shifter, own well on its source
+XM3W m3wd Z bw bw sg13_hv_nmos w=6u l=0.45u ng=2 $ w shifter, isolated well
 XM2W VDD aw W W sg13_hv_nmos w=24u l=0.45u ng=8 $ 160u output, rw near 300 ohm
 XM4W VSS bw W W sg13_hv_pmos w=96u l=0.4u ng=16 $ 160u output
 XDI3 bw VDD VSS isolbox w=8u l=6u $ isolated well of xm3w
@@ -45,14 +45,18 @@ XMIP pdb PD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pd inverter, gate sees the f
 XMIN pdb PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ pd inverter
 XMPDN IBN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ nmos mirror gates to vss
 XMPDP IBP pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pmos mirror gates to vdd
-XMPDA a PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ xm2 off
-XMPDB b pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ xm4 off
-XMPDAW aw PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ xm2w off so w floats
-XMPDBW bw pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ xm4w off so w floats
+XMPDA a PD X VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ holds xm2 at zero vgs wherever x is pulled
+XMPDB b pdb X VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ holds xm4 at zero vgs
+XMPDAW aw PD W VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ holds xm2w at zero vgs so w floats
+XMPDBW bw pdb W VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ holds xm4w at zero vgs so w floats
 XMPDCN vcn PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ cascode gate to vss
 XMPDCP vcp pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ cascode gate to vdd
 XMPDD2 d2 pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pmos mirror gate to vdd
 XMPDD4 d4 PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ nmos mirror gate to vss
+XMSW1 m1d pdb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 $ opens xm1 in pd, 40u at about 10 mv
+XMSW3 m3d PD VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1 $ opens xm3 in pd
+XMSW1W m1wd pdb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 $ opens xm1w in pd
+XMSW3W m3wd PD VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1 $ opens xm3w in pd
 XMZN Z PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks z on ref
 XMZP Z pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks z on ref
 

@@ -1,0 +1,207 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again after the first circuit
+changed it (the offset replica in the bias cell, the PD parking of the output
+devices' gates, the passive lead and the Z compensation). Each review worked
+concrete cases by hand and with short simulations, and reported only faults
+that it could show. The tables below keep every fault, its fix and the run
+that covers it. Figures come from the schematic in ``signoff run
+signoff/drucfoabiquad.toml`` unless another run is named, at tt (3.3 V, 27 C),
+ss (3.0 V, -40 C) and ff (3.6 V, 85 C). Crossing runs come from ``make
+crossings``.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 22 37
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - DR1
+     - ss, 3.0 V, -40 C: body effect on a substrate-bulk NMOS follower leaves
+       the upper level-shifter source no headroom at VREF + 0.2 V.
+     - high
+     - Every follower in its own well with its bulk on its source.
+     - cfoa_dc, rows cfoa_headroom_y and cfoa_headroom_x at Y = VREF + 0.2 V:
+       shifter source 236 / 426 / 602 mV and X device 120 / 319 / 502 mV
+       (ss / tt / ff). Met.
+   * - DR2
+     - ss and ff: body effect unbalances the translinear loop, so the X
+       current swings by ten and Rx by 75%.
+     - high
+     - The same isolated followers, so the loop balances on same-type pairs.
+     - cfoa_dc: X current 90 / 132 / 190 uA, Rx 387 / 347 / 303 Ohm, Rx/R1
+       0.108 / 0.105 / 0.101 (rows cfoa_x_current, cfoa_rx_tracking).
+       f0_norm 5.01 / 5.02 / 5.07 MHz. Met.
+   * - DR3
+     - tt: the W followers' loaded gains lower f0 by 12% and a model without
+       Rw misses LP by 2 dB.
+     - high
+     - f0 centred on the loaded loop. The model carries Rw.
+     - filter_ac prints BP/Z2 0.862 and LP/Z3 0.798 at 1 MHz (tt), and f0 is
+       centred at 5.02 MHz. cfoa_dc prints Rw 304 Ohm (tt). The model is not
+       built yet and is pending.
+   * - DR4
+     - tt: the HP summer at noise gain 4 adds about 0.07 rad at 5 MHz, which
+       lifts Q and f0.
+     - high
+     - Passive lead of kit parts, an rppd of about 190 Ohm in series with C1
+       and C2.
+     - filter_ac, run with VREF at 0 Ohm: summer lag 71 mrad, integrator
+       leads 6 and 12 mrad at tt (83, 9, 15 at ss; 59, 4, 9 at ff). Q 0.697 to
+       0.698. tran: LP at 25 MHz -35.2 dB at tt. Met.
+   * - DR5
+     - tt: returns through the 50 Ohm VREF source limit the notch and move
+       BP.
+     - high
+     - C1 and C2 return to VREF. Outputs are measured against the bench's
+       mid-rail source.
+     - filter_ac: notch 54.5 dB with VREF at 50 Ohm and 37.8 dB at 0 Ohm at
+       tt. They differ by 17 dB, not within the 1 dB asked for, but both stay
+       above 26 dB at every corner (row notch_depth_vref0, 35.7 dB worst at
+       ss). See also S3.
+   * - DR6
+     - every corner: non-dominant poles add 0.043 rad per integrator and the
+       notch falls to 25 dB.
+     - high
+     - Poles well above f0 and the passive lead.
+     - filter_ac: integrator excess phase is a lead of 4 to 15 mrad at 5 MHz
+       at the three corners. Notch over 30 mismatch samples at tt at least
+       51.3 dB. cfoa_gain2 peaking 0 dB at every corner. Met.
+   * - DR7
+     - ss, wake: the four CFOAs' systematic offsets add at LP as
+       4 Vos1 + Vos2 + Vos3.
+     - medium
+     - Offset replica in the bias cell for the summers (see S1).
+     - cfoa_dc: per-CFOA offset -3 / +37 / -43 mV (tt / ss / ff), over the
+       10 mV budget at ss and ff (row cfoa_offset, pending). filter_dc: LP
+       offset -32 / +65 / -140 mV, over 80 mV at ff (row lp_offset, pending).
+       Over 30 mismatch samples at tt the LP offset spans -118 to +41 mV (row
+       lp_offset_mismatch, pending).
+   * - DR8
+     - any corner, wake: a dead bias reads as settled, and C1 and C2 start
+       from whatever the solver leaves.
+     - medium
+     - Z parked on REF in PD. The final value comes from a companion run, and
+       a wake run that never reaches it reports its whole window.
+     - wake 0.279 / 0.384 / 0.207 us. Planted fault startup_gate_grounded_wake
+       (start-up injector gate on VSS) fails wake_settle. Caught.
+   * - DR9
+     - any corner: LP gain after a ramp cannot show a wrong start.
+     - medium
+     - bias_startup compares the supply current after a 10 us ramp with a run
+       whose core is set into conduction by .ic.
+     - startup: ratio 1.000 at the three corners and at every crossing. The
+       injector carries under 1e-18 uA once started. Planted fault
+       startup_gate_grounded fails bias_startup (4e-6 at ss). Caught.
+   * - DR10
+     - measurement: a peak picked from coarse samples is 6% off and a notch
+       sampled 1% away reads shallow.
+     - medium
+     - Dense sweeps, peak and notch refined by fits, Q from interpolated
+       -3 dB points.
+     - ``make test``: analytic responses sampled at the benches' density give
+       f0 within 0.2% and notch depth within 0.1 dB. Passed.
+   * - DR11
+     - ff, 3.6 V, PD: lone devices hold the full supply.
+     - low
+     - Gates parked so that no short device sees more than 3.3 V, and the
+       datasheet lists every device above 3.3 V.
+     - pd_stress, row pd_gate_stress: no gate over 3.3 V on a short device at
+       any corner. Largest Vds 3.60 V on 64 off devices at ff, listed in the
+       datasheet.
+   * - DR12
+     - wording of the current conveyor's sign and of the notch row's netlist.
+     - low
+     - Wording fixed.
+     - None.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 22 37
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - S1
+     - fs, 3.0 V, -40 C: the diamond offset Vsg(P) - Vgs(N) does not track
+       between device types and the filter multiplies it by six.
+     - high
+     - Offset replica: a quarter-size copy of the input diamond in the bias
+       cell, run backwards with its X on REF, gives YS = REF - Vos for the
+       summers' Y inputs.
+     - Held before the fix: at fs, 3.0 V, -40 C each CFOA's offset is
+       +110 mV, LP sat 0.66 V high and f0 fell to 2.1 MHz (crossing run).
+       After it, f0_norm 5.06 MHz and Q 0.70 there. Fixed for the filter. The
+       remaining LP offset stays listed under DR7.
+   * - S2
+     - f0 is centred with 10 kOhm on every output, and a user may leave an
+       output unloaded.
+     - medium
+     - Rows bp_f0_open and bp_q_open hold f0 and Q with the loads removed.
+       The datasheet states that f0 depends on the load.
+     - filter_ac without the 10 kOhm loads: f0_norm 5.180 / 5.175 / 5.207 MHz
+       (tt / ss / ff), 3.1% above the loaded value and inside the window.
+       Already handled.
+   * - S3
+     - The VREF pin is not common mode: its source impedance moves f0 and a
+       stage after the macro sees a shallower notch.
+     - medium
+     - Outputs are measured against the bench's mid-rail source. VREF source
+       impedance is specified at 50 Ohm at most. Rows bp_f0_vref0 and
+       notch_depth_vref0 hold the 0 Ohm case.
+     - filter_ac: f0_norm 4.955 / 4.949 / 4.986 MHz at 0 Ohm against 5.025 /
+       5.012 / 5.065 at 50 Ohm (1.4%), notch at 0 Ohm 37.8 / 35.7 / 41.2 dB.
+       Fixed.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 22 37
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R1
+     - ff, 3.6 V, 85 C, PD with IN held at VSS: gates parked on REF let the X
+       device conduct once X moves 0.6 V away, 150 uA against 1 uA.
+     - medium
+     - Output-device gates parked on their own source (X or W), and a series
+       PD switch in the drain of every level shifter.
+     - supply, IN pulled to VSS and to VDD in PD: 8.1 and 6.5 nA at ff.
+       Fixed.
+   * - R2
+     - LP offset still over the 80 mV budget, because the replica corrects
+       the summers only.
+     - medium
+     - None yet. Taps at REF - 1.5 Vos for CFOA1 and REF - 4/3 Vos for CFOA4
+       would null LP and BR to first order.
+     - filter_dc: -140 mV at ff. Row lp_offset, pending.
+   * - R3
+     - The quarter-size replica doubles the summers' random offset.
+     - low
+     - None. A full-size replica cut the LP spread only from 53.5 to 51.2 mV
+       one sigma at tt, because the CFOAs' own random offset dominates.
+     - filter_dc over 30 samples. Row lp_offset_mismatch, pending.
+   * - R4
+     - The replica's residual reaches -12 mV at ff, 3.0 V, 85 C, and its
+       cascodes sit in triode at ss.
+     - low
+     - None. The residual is -3 to -7 mV at the three corners. The cascodes
+       stay as the PD stack.
+     - cfoa_dc prints ys_residual_mv. Crossing runs.
