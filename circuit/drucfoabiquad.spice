@@ -51,5 +51,17 @@ ccw_z3 z3 VSS 20f
 ccw_vref VREF VSS 60f
 ccw_in IN VSS 20f
 ccw_ys ys VSS 30f
+ccw_pd PD VSS 80f
+ccw_c1b c1b VSS 10f
+ccw_c2b c2b VSS 10f
+ccw_r2m r2m VSS 10f
+ccw_ibp1 ibp1 VSS 40f
+ccw_ibp2 ibp2 VSS 40f
+ccw_ibp3 ibp3 VSS 40f
+ccw_ibp4 ibp4 VSS 40f
+ccw_ibn1 ibn1 VSS 40f
+ccw_ibn2 ibn2 VSS 40f
+ccw_ibn3 ibn3 VSS 40f
+ccw_ibn4 ibn4 VSS 40f
 
 .ends

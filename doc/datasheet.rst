@@ -67,15 +67,15 @@ Operating conditions
 
 The outputs are referred to VREF, but the VREF pin is not a common-mode node.
 R1, R2, C1 and C2 return their signal currents into it, so its source
-impedance enters the filter. At 50 Ohm f0 is 1.4% higher than at 0 Ohm and
-the notch, seen against the external mid-rail source, is 35.7 dB or deeper
-at 0 Ohm and 42.2 dB or deeper at 50 Ohm. The source impedance must not exceed
+impedance enters the filter. At 50 Ohm f0 is 1.5% higher than at 0 Ohm and
+the notch, seen against the external mid-rail source, is 35.6 dB or deeper
+at 0 Ohm and 42.3 dB or deeper at 50 Ohm. The source impedance must not exceed
 50 Ohm.
 
 The W followers of the integrators drive BP and LP open loop, so the external
 load is part of g1 and g2. f0 is centred with 1 pF and 10 kOhm on every
-output. With the 10 kOhm loads removed, f0 rises by 3.1% (5.175 to
-5.207 MHz after normalisation over the three corners), still inside the
+output. With the 10 kOhm loads removed, f0 rises by 3.1% (5.179 to
+5.212 MHz after normalisation over the three corners), still inside the
 window. Heavier loads than 10 kOhm lower f0 and are not characterised.
 
 Characteristics
@@ -97,21 +97,21 @@ corner's R1C1 over that at tt, measured by replicas in the testbench.
      - bench
    * - f0_norm
      - 4.7 to 5.3 MHz
-     - 5.025
-     - 5.012
-     - 5.065
+     - 5.029
+     - 5.016
+     - 5.070
      - filter_ac
    * - f0 without normalisation
      -
-     - 5.025
-     - 4.185
-     - 6.179
+     - 5.029
+     - 4.188
+     - 6.184
      - filter_ac
    * - Q
      - 0.62 to 0.85
+     - 0.696
      - 0.697
-     - 0.698
-     - 0.697
+     - 0.696
      - filter_ac
    * - BP peak gain
      -
@@ -123,19 +123,19 @@ corner's R1C1 over that at tt, measured by replicas in the testbench.
      - at least 26 dB
      - 54.5
      - 50.1
-     - 42.2
+     - 42.3
      - filter_ac
    * - notch depth, 30 mismatch samples at tt
      - at least 26 dB
-     - 51.3 worst
+     - 50.1 worst
      -
      -
      - filter_ac
    * - f0_norm without output loads
      - 4.7 to 5.3 MHz (own)
-     - 5.180
-     - 5.175
-     - 5.207
+     - 5.184
+     - 5.179
+     - 5.212
      - filter_ac
    * - f0_norm with VREF at 0 Ohm
      - 4.7 to 5.3 MHz (own)
@@ -151,8 +151,8 @@ corner's R1C1 over that at tt, measured by replicas in the testbench.
      - tran
    * - LP gain at 25 MHz
      - at most -26 dB at tt
-     - -35.2
-     - -40.5
+     - -35.1
+     - -40.3
      - -29.4
      - tran
    * - LP HD3, 0.6 Vpp at 500 kHz
@@ -175,9 +175,9 @@ corner's R1C1 over that at tt, measured by replicas in the testbench.
      - cfoa_gain2
    * - wake, 1% of the LP step
      - at most 1 us
-     - 0.279
-     - 0.384
-     - 0.207
+     - 0.271
+     - 0.374
+     - 0.202
      - wake
    * - active supply current
      - at most 4 mA at tt
@@ -203,6 +203,9 @@ corner's R1C1 over that at tt, measured by replicas in the testbench.
      - 1.000
      - 1.000
      - startup
+
+Above about 40 MHz the LP output stops falling and rests near -35 dB, where
+signal passes through the CFOAs' own capacitances.
 
 CFOA
 ----
@@ -272,7 +275,7 @@ DC offsets
      - +60 mV
 
 From the filter_dc testbench. Over 30 mismatch samples at tt the LP offset
-spans -118 to +41 mV. The project's own budget of 80 mV is not met (see the
+spans -141 to +67 mV. The project's own budget of 80 mV is not met (see the
 pending list).
 
 Power-down
@@ -301,7 +304,11 @@ Corner crossings
 ss and ff at 3.0 V and 85 C, ff at 3.0 V and -40 C, ss at 3.0 V and -40 C with
 low passives, ff at 3.6 V and 85 C with high passives, and sf and fs at
 3.0 V, -40 C and at 3.6 V, 85 C. Every crossing starts up, wakes within
-0.37 us and keeps f0_norm between 4.89 and 5.11 MHz with Q between 0.695 and
-0.702. The LP offset reaches +220 mV at fs, 3.0 V, -40 C and -287 mV at sf,
-3.6 V, 85 C. These figures come from one run of ``make crossings`` on the
+0.36 us and keeps f0_norm between 4.90 and 5.11 MHz (5.07 to 5.25 MHz without
+the output loads) with Q between 0.694 and 0.701 and a notch of at least
+42 dB. The LP offset reaches +220 mV at fs, 3.0 V, -40 C and -287 mV at sf,
+3.6 V, 85 C. At fs, 3.0 V, -40 C a lone CFOA with Y at VREF + 200 mV keeps
+only 47 mV of saturation margin on its NMOS X device, because its own offset
+lifts X by 110 mV. In the filter the summers' X nodes are held on VREF by the
+replica, and the integrators' X nodes by R1 and R2. These figures come from one run of ``make crossings`` on the
 present circuit. The crossings are not part of CI.

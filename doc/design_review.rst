@@ -38,14 +38,14 @@ Review of the plan
      - The same isolated followers, so the loop balances on same-type pairs.
      - cfoa_dc: X current 90 / 132 / 190 uA, Rx 387 / 347 / 303 Ohm, Rx/R1
        0.108 / 0.105 / 0.101 (rows cfoa_x_current, cfoa_rx_tracking).
-       f0_norm 5.01 / 5.02 / 5.07 MHz. Met.
+       f0_norm 5.02 / 5.03 / 5.07 MHz (ss / tt / ff). Met.
    * - DR3
      - tt: the W followers' loaded gains lower f0 by 12% and a model without
        Rw misses LP by 2 dB.
      - high
      - f0 centred on the loaded loop. The model carries Rw.
      - filter_ac prints BP/Z2 0.862 and LP/Z3 0.798 at 1 MHz (tt), and f0 is
-       centred at 5.02 MHz. cfoa_dc prints Rw 304 Ohm (tt). The model is not
+       centred at 5.03 MHz. cfoa_dc prints Rw 304 Ohm (tt). The model is not
        built yet and is pending.
    * - DR4
      - tt: the HP summer at noise gain 4 adds about 0.07 rad at 5 MHz, which
@@ -54,26 +54,26 @@ Review of the plan
      - Passive lead of kit parts, an rppd of about 190 Ohm in series with C1
        and C2.
      - filter_ac, run with VREF at 0 Ohm: summer lag 71 mrad, integrator
-       leads 6 and 12 mrad at tt (83, 9, 15 at ss; 59, 4, 9 at ff). Q 0.697 to
-       0.698. tran: LP at 25 MHz -35.2 dB at tt. Met.
+       leads 6 and 12 mrad at tt (83, 9, 16 at ss; 59, 4, 9 at ff). Q 0.696 to
+       0.697. tran: LP at 25 MHz -35.1 dB at tt. Met.
    * - DR5
      - tt: returns through the 50 Ohm VREF source limit the notch and move
        BP.
      - high
      - C1 and C2 return to VREF. Outputs are measured against the bench's
        mid-rail source.
-     - filter_ac: notch 54.5 dB with VREF at 50 Ohm and 37.8 dB at 0 Ohm at
+     - filter_ac: notch 54.5 dB with VREF at 50 Ohm and 37.6 dB at 0 Ohm at
        tt. They differ by 17 dB, not within the 1 dB asked for, but both stay
-       above 26 dB at every corner (row notch_depth_vref0, 35.7 dB worst at
+       above 26 dB at every corner (row notch_depth_vref0, 35.6 dB worst at
        ss). See also S3.
    * - DR6
      - every corner: non-dominant poles add 0.043 rad per integrator and the
        notch falls to 25 dB.
      - high
      - Poles well above f0 and the passive lead.
-     - filter_ac: integrator excess phase is a lead of 4 to 15 mrad at 5 MHz
+     - filter_ac: integrator excess phase is a lead of 4 to 16 mrad at 5 MHz
        at the three corners. Notch over 30 mismatch samples at tt at least
-       51.3 dB. cfoa_gain2 peaking 0 dB at every corner. Met.
+       50.1 dB. cfoa_gain2 peaking 0 dB at every corner. Met.
    * - DR7
      - ss, wake: the four CFOAs' systematic offsets add at LP as
        4 Vos1 + Vos2 + Vos3.
@@ -82,7 +82,7 @@ Review of the plan
      - cfoa_dc: per-CFOA offset -3 / +37 / -43 mV (tt / ss / ff), over the
        10 mV budget at ss and ff (row cfoa_offset, pending). filter_dc: LP
        offset -32 / +65 / -140 mV, over 80 mV at ff (row lp_offset, pending).
-       Over 30 mismatch samples at tt the LP offset spans -118 to +41 mV (row
+       Over 30 mismatch samples at tt the LP offset spans -141 to +67 mV (row
        lp_offset_mismatch, pending).
    * - DR8
      - any corner, wake: a dead bias reads as settled, and C1 and C2 start
@@ -90,7 +90,7 @@ Review of the plan
      - medium
      - Z parked on REF in PD. The final value comes from a companion run, and
        a wake run that never reaches it reports its whole window.
-     - wake 0.279 / 0.384 / 0.207 us. Planted fault startup_gate_grounded_wake
+     - wake 0.271 / 0.374 / 0.202 us. Planted fault startup_gate_grounded_wake
        (start-up injector gate on VSS) fails wake_settle. Caught.
    * - DR9
      - any corner: LP gain after a ramp cannot show a wrong start.
@@ -143,15 +143,16 @@ Second review of the plan
        summers' Y inputs.
      - Held before the fix: at fs, 3.0 V, -40 C each CFOA's offset is
        +110 mV, LP sat 0.66 V high and f0 fell to 2.1 MHz (crossing run).
-       After it, f0_norm 5.06 MHz and Q 0.70 there. Fixed for the filter. The
-       remaining LP offset stays listed under DR7.
+       After it, f0_norm 5.07 MHz, Q 0.70 and wake 0.36 us there. Fixed for
+       the filter. The remaining LP offset (+220 mV there) stays listed under
+       DR7.
    * - S2
      - f0 is centred with 10 kOhm on every output, and a user may leave an
        output unloaded.
      - medium
      - Rows bp_f0_open and bp_q_open hold f0 and Q with the loads removed.
        The datasheet states that f0 depends on the load.
-     - filter_ac without the 10 kOhm loads: f0_norm 5.180 / 5.175 / 5.207 MHz
+     - filter_ac without the 10 kOhm loads: f0_norm 5.184 / 5.179 / 5.212 MHz
        (tt / ss / ff), 3.1% above the loaded value and inside the window.
        Already handled.
    * - S3
@@ -161,8 +162,8 @@ Second review of the plan
      - Outputs are measured against the bench's mid-rail source. VREF source
        impedance is specified at 50 Ohm at most. Rows bp_f0_vref0 and
        notch_depth_vref0 hold the 0 Ohm case.
-     - filter_ac: f0_norm 4.955 / 4.949 / 4.986 MHz at 0 Ohm against 5.025 /
-       5.012 / 5.065 at 50 Ohm (1.4%), notch at 0 Ohm 37.8 / 35.7 / 41.2 dB.
+     - filter_ac: f0_norm 4.955 / 4.949 / 4.986 MHz at 0 Ohm against 5.029 /
+       5.016 / 5.070 at 50 Ohm (1.5%), notch at 0 Ohm 37.6 / 35.6 / 40.8 dB.
        Fixed.
 
 Review of the changed plan

@@ -86,23 +86,8 @@ def read_table(path, scale, names, stop, complex_values=False):
             kind = "complex" if complex_values else "real"
             raise MeasureError(f"{path}: column '{name}' is not {kind}")
 
-    # rows
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        rows.append([_number(field, f"{path}:{number}") for field in fields])
-    if len(rows) < MIN_ROWS:
-        raise MeasureError(f"{path}: {len(rows)} rows, at least {MIN_ROWS} needed")
-    data = np.array(rows)
-
+    data = _rows(path, lines, len(header), MIN_ROWS, scale, stop)
     x = data[:, 0]
-    steps = np.nonzero(np.diff(x) <= 0)[0]
-    if steps.size:
-        raise MeasureError(f"{path}:{steps[0] + 3}: {scale} does not increase")
-    if abs(x[-1] - stop) > STOP_TOLERANCE * abs(stop):
-        raise MeasureError(f"{path}: {scale} ends at {x[-1]:.9g}, the run was set to stop at {stop:.9g}")
 
     vectors = {}
     for name in names:
@@ -133,20 +118,26 @@ def read_last_row(path, scale, stop):
             raise MeasureError(f"{path}: column '{name}' appears more than once")
         columns[name] = index
 
-    # rows
+    data = _rows(path, lines, len(header), 2, scale, stop)
+    return {name: float(data[-1, index]) for name, index in columns.items()}
+
+
+def _rows(path, lines, width, minimum, scale, stop):
+    """Parse the rows under the header, check their count and that the scale rises to stop."""
     rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {width}")
         rows.append([_number(field, f"{path}:{number}") for field in fields])
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} rows, at least 2 needed")
+    if len(rows) < minimum:
+        raise MeasureError(f"{path}: {len(rows)} rows, at least {minimum} needed")
+    data = np.array(rows)
 
-    x = [row[0] for row in rows]
-    for number, (before, after) in enumerate(zip(x, x[1:]), 3):
-        if after <= before:
-            raise MeasureError(f"{path}:{number}: {scale} does not increase")
+    x = data[:, 0]
+    steps = np.nonzero(np.diff(x) <= 0)[0]
+    if steps.size:
+        raise MeasureError(f"{path}:{steps[0] + 3}: {scale} does not increase")
     if abs(x[-1] - stop) > STOP_TOLERANCE * abs(stop):
         raise MeasureError(f"{path}: {scale} ends at {x[-1]:.9g}, the run was set to stop at {stop:.9g}")
-    return {name: rows[-1][index] for name, index in columns.items()}
+    return data

@@ -56,9 +56,8 @@ XMR2 ar ar REF REF sg13_hv_nmos w=6u l=0.45u ng=2 $ quarter of the cfoa x device
 XMR4 br br REF REF sg13_hv_pmos w=24u l=0.4u ng=4 $ quarter of the cfoa x device xm4, source held on ref
 XMR1 YS YS ar ar sg13_hv_pmos w=5u l=0.4u ng=1 $ near a quarter of the cfoa y shifter xm1, trimmed for zero offset at tt
 XMR3 YS YS br br sg13_hv_nmos w=1.8u l=0.45u ng=1 $ near a quarter of the cfoa y shifter xm3, trimmed for zero offset at tt
-XDR2 REF VDD VSS isolbox w=6u l=5u $ isolated well of xmr2
-XDR3 br VDD VSS isolbox w=5u l=5u $ isolated well of xmr3
-XCYS YS REF cap_cmim w=26u l=26u $ 1p keeps ys quiet against the summers' y gates
+XDR2 REF VDD VSS isolbox w=8u l=6u $ isolated well of xmr2
+XDR3 br VDD VSS isolbox w=8u l=6u $ isolated well of xmr3
 XMRPA ar PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks the replica on ref in pd so no well floats
 XMRPB br pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks the replica on ref in pd
 XMYSN YS PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks ys on ref in pd

@@ -23,5 +23,5 @@ Fix
 A quarter-size replica of the input diamond in the bias cell, run backwards
 with its X held on REF, gives YS = REF - Vos. YS drives the Y inputs of both
 summers, so their X nodes sit on VREF and the LP offset falls to about
-Vos2 + Vos3. At fs, 3.0 V, -40 C the filter now centres at 5.06 MHz with Q of
+Vos2 + Vos3. At fs, 3.0 V, -40 C the filter now centres at 5.07 MHz with Q of
 0.70. The per-CFOA offset itself is unchanged and stays listed.

@@ -30,21 +30,23 @@ Every figure below comes from the schematic (xschem netlists of cfoa and bias, t
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| bp_f0, f0 times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 MHz | 5.025 | 5.012 | 5.065 | filter_ac |
-| bp_q | 0.62 to 0.85 | 0.697 | 0.698 | 0.697 | filter_ac |
-| notch_depth, 30 mismatch samples at tt | at least 26 dB | 51.3 (worst sample) | | | filter_ac |
+| bp_f0, f0 times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 MHz | 5.029 | 5.016 | 5.070 | filter_ac |
+| bp_q | 0.62 to 0.85 | 0.696 | 0.697 | 0.696 | filter_ac |
+| notch_depth, 30 mismatch samples at tt | at least 26 dB | 50.1 (worst sample) | | | filter_ac |
 | cfoa_bw, gain 2, Rf 4 kOhm | at least 60 MHz | 171 | 137 | 214 | cfoa_gain2 |
 | cfoa_peaking | at most 2 dB | 0.0 | 0.0 | 0.0 | cfoa_gain2 |
-| wake_settle, IN at VREF + 200 mV | at most 1 us | 0.279 | 0.384 | 0.207 | wake |
+| wake_settle, IN at VREF + 200 mV | at most 1 us | 0.271 | 0.374 | 0.202 | wake |
 | pd_current | at most 1 uA | 0.0008 | 0.0005 | 0.0073 | supply |
 | active_current (tt only) | at most 4 mA | 2.77 | 1.99 | 3.86 | supply |
-| main_stopband_typical, LP at 25 MHz (tt only) | at most -26 dB | -35.2 | -40.5 | -29.4 | tran |
+| main_stopband_typical, LP at 25 MHz (tt only) | at most -26 dB | -35.1 | -40.3 | -29.4 | tran |
 | main_passband_corners, LP at 1 MHz | -0.5 to 0.5 dB | -0.08 | -0.09 | -0.07 | tran |
 | bias_startup, 10 us ramp over forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup |
 | lp_hd3, 0.6 Vpp at 500 kHz (stretch, tt only) | at most -55 dBc | -79.3 | | | hd3 |
 | model_agreement | at most 0.5 dB | not built | | | |
 
-The row limits are the specification's. Figures at ss and ff for rows judged at tt only are printed for information. The project's own rows (X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm) are listed in the datasheet. Rows still unmet stand in `signoff/pending`, which CI prints.
+![Magnitude of the four outputs at the three corners, schematic](doc/plots/filter_response.png)
+
+The plot is drawn by doc/plots/plot_response.py (which needs matplotlib) from the filter_ac runs of the same `signoff run`. The row limits are the specification's. Figures at ss and ff for rows judged at tt only are printed for information. The project's own rows (X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm) are listed in the datasheet. Rows still unmet stand in `signoff/pending`, which CI prints.
 
 ## Pins
 
