@@ -17,7 +17,7 @@ XMPC2 vcp vcp VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1 $ small diode keeps the pmos
 * y to x diamond
 XM1 m1d Y a a sg13_hv_pmos w=24u l=0.4u ng=4 $ y shifter, own well on its source
 XM3 m3d Y b b sg13_hv_nmos w=6u l=0.45u ng=2 $ y shifter, isolated well on its source
-XM2 d2 a X X sg13_hv_nmos w=24u l=0.45u ng=8 $ 4x xm3 so the x branch carries 160u
+XM2 d2 a X X sg13_hv_nmos w=24u l=0.45u ng=8 $ 4x xm3, x branch near 130u at tt
 XM4 d4 b X X sg13_hv_pmos w=96u l=0.4u ng=16 $ 4x xm1
 XDI1 b VDD VSS isolbox w=8u l=6u $ isolated well of xm3
 XDI2 X VDD VSS isolbox w=14u l=6u $ isolated well of xm2
@@ -35,8 +35,8 @@ XMND Z vcn na2 VSS sg13_hv_nmos w=16u l=0.5u ng=4 $ output cascode
 * z to w diamond
 XM1W m1wd Z aw aw sg13_hv_pmos w=24u l=0.4u ng=4 $ w shifter, own well on its source
 XM3W m3wd Z bw bw sg13_hv_nmos w=6u l=0.45u ng=2 $ w shifter, isolated well
-XM2W VDD aw W W sg13_hv_nmos w=24u l=0.45u ng=8 $ 160u output, rw near 300 ohm
-XM4W VSS bw W W sg13_hv_pmos w=96u l=0.4u ng=16 $ 160u output
+XM2W VDD aw W W sg13_hv_nmos w=24u l=0.45u ng=8 $ w output near 140u at tt, rw near 300 ohm
+XM4W VSS bw W W sg13_hv_pmos w=96u l=0.4u ng=16 $ 4x xm1w
 XDI3 bw VDD VSS isolbox w=8u l=6u $ isolated well of xm3w
 XDI4 W VDD VSS isolbox w=14u l=6u $ isolated well of xm2w
 
@@ -53,7 +53,7 @@ XMPDCN vcn PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ cascode gate to vss
 XMPDCP vcp pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ cascode gate to vdd
 XMPDD2 d2 pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pmos mirror gate to vdd
 XMPDD4 d4 PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ nmos mirror gate to vss
-XMSW1 m1d pdb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 $ opens xm1 in pd, 40u at about 10 mv
+XMSW1 m1d pdb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 $ opens xm1 in pd
 XMSW3 m3d PD VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1 $ opens xm3 in pd
 XMSW1W m1wd pdb VSS VSS sg13_hv_nmos w=4u l=0.6u ng=1 $ opens xm1w in pd
 XMSW3W m3wd PD VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1 $ opens xm3w in pd
@@ -61,7 +61,7 @@ XMZN Z PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks z on ref
 XMZP Z pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks z on ref
 
 * compensation
-XCC Z REF cap_cmim w=13u l=13u $ 0.25p sets the closed-loop bandwidth near 100 MHz
+XCC Z REF cap_cmim w=13u l=13u $ 0.25p, gain-2 bandwidth near 170 MHz at tt with no peaking
 
 * wire estimates
 Ccw_a a VSS 15f $ wire estimate
