@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .reader import MeasureError
+from .reader import MeasureError, read_text
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -56,21 +56,12 @@ def _tokens(line):
     return re.findall(r"(?:\{[^}]*\}|'[^']*'|\S)+", line)
 
 
-def _read_lines(path):
-    if not path.is_file():
-        raise MeasureError(f"{path}: missing")
-    try:
-        return path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from None
-
-
 def _statements(path, title, stack=()):
     """Yield (where, line) for every statement, with continuations joined and relative .include files read in."""
     path = Path(path)
     if path.resolve() in stack:
         raise MeasureError(f"{path}: includes itself")
-    lines = _read_lines(path)
+    lines = read_text(path).splitlines()
 
     # join continuations
     statements = []

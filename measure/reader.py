@@ -12,17 +12,19 @@ class MeasureError(Exception):
     pass
 
 
-def _lines(path):
+def read_text(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
     try:
-        text = path.read_text()
+        return path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: unreadable ({error})") from None
 
+
+def _lines(path):
     # a trailing newline is normal, a blank line inside the file is not
-    lines = text.rstrip("\n").split("\n")
+    lines = read_text(path).rstrip("\n").split("\n")
     if lines == [""]:
         raise MeasureError(f"{path}: empty")
     return lines
@@ -62,10 +64,7 @@ def read_table(path, scale, names, stop, complex_values=False):
     (real, imaginary). The scale must end at stop, which catches a run that
     was cut short.
     """
-    lines = _lines(path)
-    header = lines[0].split()
-    if not header or header[0] != scale:
-        raise MeasureError(f"{path}: header must start with '{scale}', got '{lines[0].strip()[:40]}'")
+    lines, header = _header(path, scale)
 
     # group the header into vectors
     columns = {}
@@ -103,10 +102,7 @@ def read_last_row(path, scale, stop):
     left out. A write of all vectors lists the scale once more, and that copy
     is dropped too.
     """
-    lines = _lines(path)
-    header = lines[0].split()
-    if not header or header[0] != scale:
-        raise MeasureError(f"{path}: header must start with '{scale}', got '{lines[0].strip()[:40]}'")
+    lines, header = _header(path, scale)
 
     # columns to keep
     columns = {}
@@ -120,6 +116,14 @@ def read_last_row(path, scale, stop):
 
     data = _rows(path, lines, len(header), 2, scale, stop)
     return {name: float(data[-1, index]) for name, index in columns.items()}
+
+
+def _header(path, scale):
+    lines = _lines(path)
+    header = lines[0].split()
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: header must start with '{scale}', got '{lines[0].strip()[:40]}'")
+    return lines, header
 
 
 def _rows(path, lines, width, minimum, scale, stop):
