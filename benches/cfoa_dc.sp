@@ -9,26 +9,26 @@ rpd pdsrc pd 1k
 xbias pd ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 ref ys vdd 0 bias
 
 * offsets and x current: x open, z held on ref
-xa ya xa za wa ref pd ibp1 ibn1 vdd 0 cfoa
+xa ya xa za wa ref pd ibp1 ibn1 vdd 0 cfoa_wells
 rya ref ya 50
 vza za ref 0
 cwa wa mid 1p
 rwa wa mid 10k
 
 * x resistance
-xb yb xb zb wb ref pd ibp2 ibn2 vdd 0 cfoa
+xb yb xb zb wb ref pd ibp2 ibn2 vdd 0 cfoa_wells
 ryb ref yb 50
 vzb zb ref 0
 ixb 0 xb dc 0 ac 1
 
 * w output resistance
-xc yc xc zc wc ref pd ibp3 ibn3 vdd 0 cfoa
+xc yc xc zc wc ref pd ibp3 ibn3 vdd 0 cfoa_wells
 ryc ref yc 50
 vzc zc ref 0
 iwc 0 wc dc 0 ac 1
 
 * headroom: integrator slot with y and z swung together
-xd yd xd zd wd ref pd ibp4 ibn4 vdd 0 cfoa
+xd yd xd zd wd ref pd ibp4 ibn4 vdd 0 cfoa_wells
 vyd ydsrc ref 0
 ryd ydsrc yd 50
 vzd zd ydsrc 0

@@ -12,16 +12,16 @@ rpd pdsrc pd 1k
 xbias pd ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 ref ys vdd 0 bias
 
 * amplifier under test
-xa y x z w ref pd ibp1 ibn1 vdd 0 cfoa
+xa y x z w ref pd ibp1 ibn1 vdd 0 cfoa_wells
 xrg x ref 0 rppd w=2u l={r_sum_l} b=0 m=1
 xrf w x 0 rppd w=2u l={r_sum_l} b=0 m=1
 cw w mid 1p
 rw w mid 10k
 
 * the other three slots idle as followers
-xb2 ref w2 z2 w2 ref pd ibp2 ibn2 vdd 0 cfoa
-xb3 ref w3 z3 w3 ref pd ibp3 ibn3 vdd 0 cfoa
-xb4 ref w4 z4 w4 ref pd ibp4 ibn4 vdd 0 cfoa
+xb2 ref w2 z2 w2 ref pd ibp2 ibn2 vdd 0 cfoa_wells
+xb3 ref w3 z3 w3 ref pd ibp3 ibn3 vdd 0 cfoa_wells
+xb4 ref w4 z4 w4 ref pd ibp4 ibn4 vdd 0 cfoa_wells
 
 .control
 set num_threads=1

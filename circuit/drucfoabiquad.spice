@@ -6,33 +6,42 @@
 .param rlead_l=1.2u $ about 190 ohm lead in series with c1 and c2 against the summer's lag
 .param r1c1_typ_ns=16.4677 $ r1 c1 of the filter_ac replicas at tt
 
+.subckt cfoa_wells Y X Z W REF PD IBP IBN VDD VSS
+* the drawn cfoa holds no isolbox, its isolated p-wells are joined here, sized as drawn
+xcore Y X Z W REF PD IBP IBN B BW VDD VSS cfoa
+xdi1 B VDD VSS isolbox w=8u l=6u $ level shifter xm3
+xdi2 X VDD VSS isolbox w=14u l=6u $ x device xm2
+xdi3 BW VDD VSS isolbox w=8u l=6u $ level shifter xm3w
+xdi4 W VDD VSS isolbox w=14u l=6u $ w device xm2w
+.ends
+
 .subckt drucfoabiquad IN LP BP HP BR VREF PD VDD VSS
 
 * bias
 xbias PD ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 VREF ys VDD VSS bias
 
 * hp summer
-x1 ys x1 z1 HP VREF PD ibp1 ibn1 VDD VSS cfoa
+x1 ys x1 z1 HP VREF PD ibp1 ibn1 VDD VSS cfoa_wells
 xrin IN x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrbp1 BP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrlp1 LP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrhp1 HP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 
 * integrator 1
-x2 HP x2 z2 BP VREF PD ibp2 ibn2 VDD VSS cfoa
+x2 HP x2 z2 BP VREF PD ibp2 ibn2 VDD VSS cfoa_wells
 xr1 x2 VREF VSS rppd w=2u l={r1_l} b=0 m=1
 xc1 z2 c1b cap_cmim w={c_w} l={c_w} m=1
 xrl1 c1b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
 
 * integrator 2, r2 is two r1 in series
-x3 BP x3 z3 LP VREF PD ibp3 ibn3 VDD VSS cfoa
+x3 BP x3 z3 LP VREF PD ibp3 ibn3 VDD VSS cfoa_wells
 xr2a x3 r2m VSS rppd w=2u l={r1_l} b=0 m=1
 xr2b r2m VREF VSS rppd w=2u l={r1_l} b=0 m=1
 xc2 z3 c2b cap_cmim w={c_w} l={c_w} m=1
 xrl2 c2b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
 
 * notch summer
-x4 ys x4 z4 BR VREF PD ibp4 ibn4 VDD VSS cfoa
+x4 ys x4 z4 BR VREF PD ibp4 ibn4 VDD VSS cfoa_wells
 xrhp4 HP x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrlp4 LP x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrbr4 BR x4 VSS rppd w=2u l={r_sum_l} b=0 m=1

@@ -1,11 +1,11 @@
-.subckt cfoa Y X Z W REF PD IBP IBN VDD VSS
+.subckt cfoa Y X Z W REF PD IBP IBN B BW VDD VSS
 
 * bias inputs and mirrors
 XMN0 IBN IBN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 $ takes 20u from the bias cell
 XMP0 IBP IBP VDD VDD sg13_hv_pmos w=12u l=1u ng=2 $ gives 20u to the bias cell
-XMNS1 b IBN VSS VSS sg13_hv_nmos w=8u l=1u ng=2 $ 40u y shifter sink
+XMNS1 B IBN VSS VSS sg13_hv_nmos w=8u l=1u ng=2 $ 40u y shifter sink
 XMPS1 a IBP VDD VDD sg13_hv_pmos w=24u l=1u ng=4 $ 40u y shifter source
-XMNS2 bw IBN VSS VSS sg13_hv_nmos w=8u l=1u ng=2 $ 40u w shifter sink
+XMNS2 BW IBN VSS VSS sg13_hv_nmos w=8u l=1u ng=2 $ 40u w shifter sink
 XMPS2 aw IBP VDD VDD sg13_hv_pmos w=24u l=1u ng=4 $ 40u w shifter source
 
 * cascode bias
@@ -16,11 +16,9 @@ XMPC2 vcp vcp VDD VDD sg13_hv_pmos w=1.5u l=1u ng=1 $ small diode keeps the pmos
 
 * y to x diamond
 XM1 m1d Y a a sg13_hv_pmos w=24u l=0.4u ng=4 $ y shifter, own well on its source
-XM3 m3d Y b b sg13_hv_nmos w=6u l=0.45u ng=2 $ y shifter, isolated well on its source
+XM3 m3d Y B B sg13_hv_nmos w=6u l=0.45u ng=2 $ y shifter, isolated well on its source
 XM2 d2 a X X sg13_hv_nmos w=24u l=0.45u ng=8 $ 4x xm3, x branch near 130u at tt
-XM4 d4 b X X sg13_hv_pmos w=96u l=0.4u ng=16 $ 4x xm1
-XDI1 b VDD VSS isolbox w=8u l=6u $ isolated well of xm3
-XDI2 X VDD VSS isolbox w=14u l=6u $ isolated well of xm2
+XM4 d4 B X X sg13_hv_pmos w=96u l=0.4u ng=16 $ 4x xm1
 
 * x to z mirrors
 XMPA pa1 d2 VDD VDD sg13_hv_pmos w=40u l=0.5u ng=8 $ wide so d2 leaves xm2 room at 3.0 V
@@ -34,11 +32,9 @@ XMND Z vcn na2 VSS sg13_hv_nmos w=16u l=0.5u ng=4 $ output cascode
 
 * z to w diamond
 XM1W m1wd Z aw aw sg13_hv_pmos w=24u l=0.4u ng=4 $ w shifter, own well on its source
-XM3W m3wd Z bw bw sg13_hv_nmos w=6u l=0.45u ng=2 $ w shifter, isolated well
+XM3W m3wd Z BW BW sg13_hv_nmos w=6u l=0.45u ng=2 $ w shifter, isolated well
 XM2W VDD aw W W sg13_hv_nmos w=24u l=0.45u ng=8 $ w output near 140u at tt, rw near 300 ohm
-XM4W VSS bw W W sg13_hv_pmos w=96u l=0.4u ng=16 $ 4x xm1w
-XDI3 bw VDD VSS isolbox w=8u l=6u $ isolated well of xm3w
-XDI4 W VDD VSS isolbox w=14u l=6u $ isolated well of xm2w
+XM4W VSS BW W W sg13_hv_pmos w=96u l=0.4u ng=16 $ 4x xm1w
 
 * power down
 XMIP pdb PD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pd inverter, gate sees the full supply
@@ -46,9 +42,9 @@ XMIN pdb PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ pd inverter
 XMPDN IBN PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ nmos mirror gates to vss
 XMPDP IBP pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pmos mirror gates to vdd
 XMPDA a PD X VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ holds xm2 at zero vgs wherever x is pulled
-XMPDB b pdb X VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ holds xm4 at zero vgs
+XMPDB B pdb X VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ holds xm4 at zero vgs
 XMPDAW aw PD W VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ holds xm2w at zero vgs so w floats
-XMPDBW bw pdb W VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ holds xm4w at zero vgs so w floats
+XMPDBW BW pdb W VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ holds xm4w at zero vgs so w floats
 XMPDCN vcn PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ cascode gate to vss
 XMPDCP vcp pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ cascode gate to vdd
 XMPDD2 d2 pdb VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pmos mirror gate to vdd
@@ -62,13 +58,4 @@ XMZP Z pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks z on ref
 
 * compensation
 XCC Z REF cap_cmim w=13u l=13u $ 0.25p, gain-2 bandwidth near 170 MHz at tt with no peaking
-
-* wire estimates
-Ccw_a a VSS 15f $ wire estimate
-Ccw_b b VSS 15f $ wire estimate
-Ccw_d2 d2 VSS 20f $ wire estimate
-Ccw_d4 d4 VSS 20f $ wire estimate
-Ccw_z Z VSS 30f $ wire estimate
-Ccw_aw aw VSS 15f $ wire estimate
-Ccw_bw bw VSS 15f $ wire estimate
 .ends

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 200 60 200 {}
-L 4 -60 -20 -60 200 {}
-L 4 60 -20 60 200 {}
+L 4 -60 240 60 240 {}
+L 4 -60 -20 -60 240 {}
+L 4 60 -20 60 240 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=Y dir=inout}
 L 4 -80 0 -60 0 {}
 T {Y} -55 -6 0 0 0.2 0.2 {}
@@ -35,10 +35,16 @@ T {IBP} -55 114 0 0 0.2 0.2 {}
 B 5 -62.5 137.5 -57.5 142.5 {name=IBN dir=inout}
 L 4 -80 140 -60 140 {}
 T {IBN} -55 134 0 0 0.2 0.2 {}
-B 5 -62.5 157.5 -57.5 162.5 {name=VDD dir=inout}
+B 5 -62.5 157.5 -57.5 162.5 {name=B dir=inout}
 L 4 -80 160 -60 160 {}
-T {VDD} -55 154 0 0 0.2 0.2 {}
-B 5 -62.5 177.5 -57.5 182.5 {name=VSS dir=inout}
+T {B} -55 154 0 0 0.2 0.2 {}
+B 5 -62.5 177.5 -57.5 182.5 {name=BW dir=inout}
 L 4 -80 180 -60 180 {}
-T {VSS} -55 174 0 0 0.2 0.2 {}
-T {cfoa} -20 205 0 0 0.25 0.25 {}
+T {BW} -55 174 0 0 0.2 0.2 {}
+B 5 -62.5 197.5 -57.5 202.5 {name=VDD dir=inout}
+L 4 -80 200 -60 200 {}
+T {VDD} -55 194 0 0 0.2 0.2 {}
+B 5 -62.5 217.5 -57.5 222.5 {name=VSS dir=inout}
+L 4 -80 220 -60 220 {}
+T {VSS} -55 214 0 0 0.2 0.2 {}
+T {cfoa} -20 245 0 0 0.25 0.25 {}
