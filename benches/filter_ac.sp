@@ -54,8 +54,9 @@ let r1 = 1 / abs(real(i(vr1)[0]))
 let c1 = abs(imag(i(vc1)[0])) / (2 * pi * frequency[0])
 let r1c1_ns = real(r1 * c1 * 1e9)
 let r1c1_ratio = r1c1_ns / op1.typ
+let f_start = 100e3
 let f_stop = 100e6
-print f_stop r1c1_ratio > filter_ac_scalars.txt
+print f_start f_stop r1c1_ratio > filter_ac_scalars.txt
 print r1c1_ns r1c1_ratio
 
 * outputs without their 10 kOhm loads

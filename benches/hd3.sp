@@ -24,7 +24,7 @@ rbr br mid 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 save v(lp) v(mid)
 tran 2n 12u 0 2n
 let lp = v(lp) - v(mid)

@@ -24,7 +24,7 @@ rbr br mid 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 
 * keep only the last points, long after pd rose
 tran 5n 20u 19.98u 20n

@@ -29,7 +29,7 @@ rbr br mid 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save i(vdd) @n.xf.xbias.xmst.nsg13_hv_nmos[ids]
 
 tran 5n 20u 0 20n

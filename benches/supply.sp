@@ -25,7 +25,7 @@ rbr br mid 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save i(vdd)
 tran 5n 40u 0 20n
 let idd = -i(vdd)

@@ -24,7 +24,7 @@ rbr br mid 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save v(in) v(lp) v(mid)
 
 tran 2n 10u 0 2n

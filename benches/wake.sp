@@ -26,7 +26,7 @@ rbr br mid 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 save v(lp) v(mid) v(pd) v(vdd)
 
 tran 1n 8.5u 1u 1n

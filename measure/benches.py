@@ -6,6 +6,7 @@ from . import figures, netlist
 from .reader import MeasureError, read_last_row, read_scalars, read_table
 
 FILTER_NODES = ("in", "hp", "bp", "lp", "br", "z2", "z3")
+FILTER_RUNS = {"loaded": "filter_ac.txt", "open": "filter_ac_open.txt", "vref0": "filter_ac_vref0.txt"}
 
 # rating of the sg13_hv devices, and the shortest gate lengths that may see the full 3.6 V across the oxide
 MOS_RATING_V = 3.3
@@ -13,21 +14,33 @@ FULL_SUPPLY_GATE_L = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
 STRESS_NAMES = ("vds_v", "vgs_v", "vgd_v", "vgb_v")
 
 
+def _one_sweep(folder, runs):
+    first, *others = FILTER_RUNS
+    f = runs[first][0]
+    for run in others:
+        if not np.array_equal(runs[run][0], f):
+            raise MeasureError(f"{folder / FILTER_RUNS[run]}: frequency sweep differs from that of "
+                               f"{FILTER_RUNS[first]}")
+
+
 def filter_ac(folder):
-    scalars = read_scalars(folder / "filter_ac_scalars.txt", ("f_stop", "r1c1_ratio"))
+    scalars = read_scalars(folder / "filter_ac_scalars.txt", ("f_start", "f_stop", "r1c1_ratio"))
+    if not scalars["f_start"] > 0:
+        raise MeasureError(f"f_start is {scalars['f_start']:g}, the sweep must start at a positive frequency")
     if not scalars["r1c1_ratio"] > 0:
         raise MeasureError(f"r1c1_ratio is {scalars['r1c1_ratio']:g}, must be positive")
-    runs = {}
-    for run, name in (("loaded", "filter_ac.txt"), ("open", "filter_ac_open.txt"), ("vref0", "filter_ac_vref0.txt")):
-        runs[run] = read_table(folder / name, "frequency", FILTER_NODES, scalars["f_stop"], complex_values=True)
+    runs = {run: read_table(folder / name, "frequency", FILTER_NODES, scalars["f_stop"], complex_values=True,
+                            start=scalars["f_start"])
+            for run, name in FILTER_RUNS.items()}
+    _one_sweep(folder, runs)
     f, v = runs["loaded"]
-    if f[0] <= 0:
-        raise MeasureError("sweep starts at a non-positive frequency")
 
     results = {}
+    peaks = {}
     for run, suffix in (("loaded", ""), ("open", "_open"), ("vref0", "_vref0")):
         f_run, v_run = runs[run]
         f0, peak_db = figures.bandpass_peak(f_run, v_run["bp"])
+        peaks[run] = f0
         results[f"f0{suffix}_mhz"] = f0 / 1e6
         results[f"f0{suffix}_norm_mhz"] = f0 / 1e6 * scalars["r1c1_ratio"]
         results[f"q{suffix}"] = figures.quality_factor(f_run, v_run["bp"], f0, peak_db)
@@ -35,7 +48,7 @@ def filter_ac(folder):
             results["bp_peak_db"] = peak_db
 
     notch_db, f_notch = figures.notch(f, v["br"])
-    notch_vref0_db, _ = figures.notch(runs["vref0"][0], runs["vref0"][1]["br"])
+    notch_vref0_db, f_notch_vref0 = figures.notch(runs["vref0"][0], runs["vref0"][1]["br"])
 
     # excess phase at 5 MHz, positive for lag, from the run whose vref is the bench's mid-rail
     f_ideal, ideal = runs["vref0"]
@@ -48,6 +61,9 @@ def filter_ac(folder):
         "notch_vref0_db": notch_vref0_db,
         "notch_vref_delta_db": notch_db - notch_vref0_db,
         "f_notch_mhz": f_notch / 1e6,
+        "notch_offset_pct": 100 * (f_notch - peaks["loaded"]) / peaks["loaded"],
+        "notch_offset_vref0_pct": 100 * (f_notch_vref0 - peaks["vref0"]) / peaks["vref0"],
+        "br_at_f0_db": figures.rejection_at(f, v["br"], peaks["loaded"]),
         "bp_z2_1mhz": figures.gain_at(f, v["bp"] / v["z2"], 1e6),
         "lp_z3_1mhz": figures.gain_at(f, v["lp"] / v["z3"], 1e6),
         "hp_excess_mrad": summer * 1e3,
@@ -57,10 +73,11 @@ def filter_ac(folder):
 
 
 def cfoa_gain2(folder):
-    scalars = read_scalars(folder / "cfoa_gain2_scalars.txt", ("f_stop",))
-    f, v = read_table(folder / "cfoa_gain2.txt", "frequency", ("out",), scalars["f_stop"], complex_values=True)
-    if f[0] <= 0:
-        raise MeasureError("sweep starts at a non-positive frequency")
+    scalars = read_scalars(folder / "cfoa_gain2_scalars.txt", ("f_start", "f_stop"))
+    if not scalars["f_start"] > 0:
+        raise MeasureError(f"f_start is {scalars['f_start']:g}, the sweep must start at a positive frequency")
+    f, v = read_table(folder / "cfoa_gain2.txt", "frequency", ("out",), scalars["f_stop"], complex_values=True,
+                      start=scalars["f_start"])
     gain, bandwidth, peak = figures.amplifier_response(f, v["out"])
     return {"gain_db": gain, "bw_mhz": bandwidth / 1e6, "peak_db": peak}
 

@@ -61,9 +61,7 @@ def notch(f, br, span=3):
     bottom = int(np.argmin(np.abs(br)))
     if bottom < span or bottom > len(f) - 1 - span:
         raise MeasureError("notch lies too close to the edge of the sweep")
-    window = slice(bottom - span, bottom + span + 1)
-    step = f[bottom + 1] - f[bottom]
-    poly = np.polyfit((f[window] - f[bottom]) / step, br[window], 2)
+    poly, step = _local_fit(f, br, bottom, span)
 
     # minimise |p(x)|^2 between the neighbouring samples
     power = np.real(np.polymul(poly, np.conj(poly)))
@@ -74,6 +72,27 @@ def notch(f, br, span=3):
             candidates.append(root.real)
     x = min(candidates, key=lambda value: np.polyval(power, value))
     return float(db(br[0] / np.polyval(poly, x))), f[bottom] + x * step
+
+
+def rejection_at(f, br, at, span=3):
+    """Return how far |br| at frequency at lies below |br| at the first frequency (dB).
+
+    The value comes from the same quadratic fit of the complex response as in
+    notch, because next to the notch a straight line between samples of |br|
+    reads shallow.
+    """
+    near = int(np.argmin(np.abs(np.log(f / at))))
+    if not f[0] <= at <= f[-1] or near < span or near > len(f) - 1 - span:
+        raise MeasureError(f"{at:g} Hz lies too close to the edge of the sweep, {f[0]:g} to {f[-1]:g} Hz")
+    poly, step = _local_fit(f, br, near, span)
+    return float(db(br[0] / np.polyval(poly, (at - f[near]) / step)))
+
+
+def _local_fit(f, y, center, span):
+    # quadratic in frequency over span samples either side of center, scaled to the step above it
+    window = slice(center - span, center + span + 1)
+    step = f[center + 1] - f[center]
+    return np.polyfit((f[window] - f[center]) / step, y[window], 2), step
 
 
 def excess_lag(f, ratio, ideal_angle, at):

@@ -6,6 +6,7 @@ import numpy as np
 
 MIN_ROWS = 20
 STOP_TOLERANCE = 1e-6
+UNITS = {"frequency": "Hz", "time": "s"}
 
 
 class MeasureError(Exception):
@@ -23,8 +24,14 @@ def read_text(path):
 
 
 def _lines(path):
-    # a trailing newline is normal, a blank line inside the file is not
-    lines = read_text(path).rstrip("\n").split("\n")
+    text = read_text(path)
+    if not text:
+        raise MeasureError(f"{path}: empty")
+
+    # ngspice ends every line with a newline, so a file without one was cut inside its last value
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: no newline after the last line, the file was cut short")
+    lines = text.rstrip("\n").split("\n")
     if lines == [""]:
         raise MeasureError(f"{path}: empty")
     return lines
@@ -57,12 +64,12 @@ def read_scalars(path, names):
     return {name: values[name] for name in names}
 
 
-def read_table(path, scale, names, stop, complex_values=False):
+def read_table(path, scale, names, stop, complex_values=False, start=None):
     """Read a wrdata file and return the scale and a dict of the named vectors.
 
     A complex vector is written as two adjacent columns of the same name
-    (real, imaginary). The scale must end at stop, which catches a run that
-    was cut short.
+    (real, imaginary). The scale must end at stop, and begin at start where
+    the deck states it, in Hz or s.
     """
     lines, header = _header(path, scale)
 
@@ -85,7 +92,7 @@ def read_table(path, scale, names, stop, complex_values=False):
             kind = "complex" if complex_values else "real"
             raise MeasureError(f"{path}: column '{name}' is not {kind}")
 
-    data = _rows(path, lines, len(header), MIN_ROWS, scale, stop)
+    data = _rows(path, lines, len(header), MIN_ROWS, scale, stop, start)
     x = data[:, 0]
 
     vectors = {}
@@ -126,8 +133,8 @@ def _header(path, scale):
     return lines, header
 
 
-def _rows(path, lines, width, minimum, scale, stop):
-    """Parse the rows under the header, check their count and that the scale rises to stop."""
+def _rows(path, lines, width, minimum, scale, stop, start=None):
+    """Parse the rows under the header, check their count and that the scale rises from start to stop."""
     rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
@@ -142,6 +149,21 @@ def _rows(path, lines, width, minimum, scale, stop):
     steps = np.nonzero(np.diff(x) <= 0)[0]
     if steps.size:
         raise MeasureError(f"{path}:{steps[0] + 3}: {scale} does not increase")
-    if abs(x[-1] - stop) > STOP_TOLERANCE * abs(stop):
-        raise MeasureError(f"{path}: {scale} ends at {x[-1]:.9g}, the run was set to stop at {stop:.9g}")
+    if start is not None:
+        _check_edge(path, scale, "starts", x[0], start)
+    _check_edge(path, scale, "ends", x[-1], stop)
     return data
+
+
+def _check_edge(path, scale, edge, value, wanted):
+    if abs(value - wanted) <= STOP_TOLERANCE * abs(wanted):
+        return
+    unit = UNITS.get(scale, "")
+
+    # a factor of 1e3, 1e6 and so on is an axis written in another unit (MHz, us), not a run cut short
+    if value > 0 and wanted > 0:
+        exponent = 3 * round(math.log10(value / wanted) / 3)
+        if exponent and math.isclose(value / wanted, 10.0 ** exponent, rel_tol=STOP_TOLERANCE):
+            raise MeasureError(f"{path}: {scale} {edge} at {value:.9g}, 1e{exponent} times the deck's "
+                               f"{wanted:.9g} {unit}, so the axis is in the wrong unit")
+    raise MeasureError(f"{path}: {scale} {edge} at {value:.9g}, the deck sets {wanted:.9g} {unit}")

@@ -110,3 +110,21 @@ def test_harmonics_on_uneven_grid():
 
     with pytest.raises(MeasureError, match="whole cycles"):
         figures.whole_cycles_start(1e6, 2e-6, 6e-6, 5)
+
+
+@pytest.mark.parametrize("f0, shift, residue", [(5.0411e6, 0.97, 0.001), (5.0411e6, 1.03, 0.001),
+                                                (4.9137e6, 1.0, 0.001), (4.9137e6, 1.0, 0.003)])
+def test_rejection_at_the_peak(f0, shift, residue):
+    s, w0, d = biquad(FILTER_SWEEP, f0, 0.7)
+    br = (s**2 + (shift * w0)**2) / d + residue
+    at = 2j * math.pi * f0
+    exact = abs(br[0]) / abs((at**2 + (shift * w0)**2) / (at**2 + w0 / 0.7 * at + w0**2) + residue)
+    assert figures.rejection_at(FILTER_SWEEP, br, f0) == pytest.approx(20 * math.log10(exact), abs=0.1)
+
+
+def test_rejection_off_the_sweep():
+    s, w0, d = biquad(FILTER_SWEEP, 5e6, 0.7)
+    br = (s**2 + w0**2) / d + 0.01
+    for at in (5e4, 2e8, FILTER_SWEEP[1], FILTER_SWEEP[-2]):
+        with pytest.raises(MeasureError, match="edge of the sweep"):
+            figures.rejection_at(FILTER_SWEEP, br, at)

@@ -13,7 +13,6 @@ from measure.reader import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "pd_stress"
-EXAMPLE = ROOT / "build/signoff/drucfoabiquad.sim.pd_stress/spec/pd_stress/ff_3v6_85c"
 FIGURES = ("pd_max_vds_v", "pd_max_vgs_v", "pd_devices_over_3v3", "pd_vgs_rule_violations")
 
 # node voltages of the case netlist with pd held high
@@ -87,6 +86,9 @@ def _replace(name, old, new):
     (_replace("pd_stress_nodes.txt", "3.31000000e+00", "3.31000000e+0o"), "not a number"),
     (_replace("pd_stress_nodes.txt", "2.00000000e-05", "1.99900000e-05"), "ends at"),
     (lambda folder: (folder / "pd_stress_scalars.txt").unlink(), "missing"),
+    (_replace("pd_stress_scalars.txt", "t_stop = 2.0000000e-05", "t_stop = 2.0000000e+01"), "wrong unit"),
+    (lambda folder: (folder / "pd_stress_nodes.txt").write_text((folder / "pd_stress_nodes.txt").read_text()[:-2]),
+     "cut short"),
     (_replace("pd_stress_scalars.txt", "vdd = ", "vdd_max = "), "missing vdd"),
     (_replace("run.sp", "xb IN OUT VDD VSS", "xb IN OUT VDD"), "connects 3 nets, subcircuit stage has 4 ports"),
     (_replace("run.sp", "l=0.45u", "l={lmin}"), "is not a number"),
@@ -99,15 +101,12 @@ def test_bad_case(tmp_path, spoil, message):
         measure("pd_stress", tmp_path)
 
 
-@pytest.mark.skipif(not EXAMPLE.is_dir(), reason="no pd_stress run in build/")
-def test_ff_run(tmp_path):
-    for name in ("run.sp", "cells.spice", "pd_stress_nodes.txt", "pd_stress_scalars.txt"):
-        shutil.copy(EXAMPLE / name, tmp_path)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+def test_command_on_the_case(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(_case(tmp_path)))
     result = subprocess.run([sys.executable, "-m", "measure", "pd_stress"], cwd=ROOT, env=env, capture_output=True,
                             text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert tuple(figures) == FIGURES
-    assert float(figures["pd_max_vds_v"]) == pytest.approx(3.6, abs=0.01)
-    assert (tmp_path / "pd_stress_devices.txt").is_file()
+    assert [float(figures[name]) for name in FIGURES] == pytest.approx([3.31, 3.5, 5, 2])
+    assert len((tmp_path / "pd_stress_devices.txt").read_text().splitlines()) == 6

@@ -22,7 +22,10 @@ xc in out pd vdd 0 core
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 20u 19.99u
+tran 5n 20u 19.98u 20n
 wrdata pd_stress_nodes.txt all
+let t_stop = 20u
+let vdd = vecmax(v(vdd))
+print t_stop vdd > pd_stress_scalars.txt
 .endc
 .end
