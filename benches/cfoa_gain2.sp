@@ -9,7 +9,7 @@ rin src y 50
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 
-xbias pd ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 ref ys vdd 0 bias
+xbias pd ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 ref ysh ysn vdd 0 bias
 
 * amplifier under test
 xa y x z w ref pd ibp1 ibn1 vdd 0 cfoa_wells
@@ -32,7 +32,8 @@ save v(w) v(mid)
 ac dec 100 100k 2g
 let out = v(w) - v(mid)
 wrdata cfoa_gain2.txt out
+let f_start = 100e3
 let f_stop = 2e9
-print f_stop > cfoa_gain2_scalars.txt
+print f_start f_stop > cfoa_gain2_scalars.txt
 .endc
 .end

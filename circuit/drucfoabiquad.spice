@@ -1,30 +1,33 @@
 * drucfoabiquad universal biquad, hand-written top level
 
 .param r_sum_l=30.6u $ 4.0k summing resistors
-.param r1_l=25.2u $ r1 near 3.3k, centres f0 at 5.0 MHz with rx, cz and the loaded w gains
+.param r1_l=23.85u $ r1 near 3.2k, centres f0 at 5.0 MHz with rx, cz and the loaded w gains
 .param c_w=57.7u $ c1 = c2 near 5 pF
-.param rlead_l=1.2u $ about 190 ohm lead in series with c1 and c2 against the summer's lag
-.param r1c1_typ_ns=16.4677 $ r1 c1 of the filter_ac replicas at tt
+.param rlead_l=0.8u $ about 130 ohm lead in series with c1 and c2 against the integrators' own lag
+.param cf_w=19.5u $ 0.57p across the bp and lp summing resistors, cancels the hp summer's lag at 5 MHz
+.param r1c1_typ_ns=15.595 $ r1 c1 of the filter_ac replicas at tt
 
 .subckt cfoa_wells Y X Z W REF PD IBP IBN VDD VSS
 * the drawn cfoa holds no isolbox, its isolated p-wells are joined here, sized as drawn
 xcore Y X Z W REF PD IBP IBN B BW VDD VSS cfoa
-xdi1 B VDD VSS isolbox w=8u l=6u $ level shifter xm3
-xdi2 X VDD VSS isolbox w=14u l=6u $ x device xm2
-xdi3 BW VDD VSS isolbox w=8u l=6u $ level shifter xm3w
-xdi4 W VDD VSS isolbox w=14u l=6u $ w device xm2w
+xdi1 B VDD VSS isolbox w=5.88u l=7.74u $ level shifter xm3
+xdi2 X VDD VSS isolbox w=10.86u l=7.74u $ x device xm2
+xdi3 BW VDD VSS isolbox w=5.88u l=7.74u $ level shifter xm3w
+xdi4 W VDD VSS isolbox w=10.86u l=7.74u $ w device xm2w
 .ends
 
 .subckt drucfoabiquad IN LP BP HP BR VREF PD VDD VSS
 
 * bias
-xbias PD ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 VREF ys VDD VSS bias
+xbias PD ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 VREF ysh ysn VDD VSS bias
 
 * hp summer
-x1 ys x1 z1 HP VREF PD ibp1 ibn1 VDD VSS cfoa_wells
+x1 ysh x1 z1 HP VREF PD ibp1 ibn1 VDD VSS cfoa_wells
 xrin IN x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrbp1 BP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrlp1 LP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xcf1 BP x1 cap_cmim w={cf_w} l={cf_w} m=1
+xcf2 LP x1 cap_cmim w={cf_w} l={cf_w} m=1
 xrhp1 HP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 
 * integrator 1
@@ -41,7 +44,7 @@ xc2 z3 c2b cap_cmim w={c_w} l={c_w} m=1
 xrl2 c2b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
 
 * notch summer
-x4 ys x4 z4 BR VREF PD ibp4 ibn4 VDD VSS cfoa_wells
+x4 ysn x4 z4 BR VREF PD ibp4 ibn4 VDD VSS cfoa_wells
 xrhp4 HP x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrlp4 LP x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrbr4 BR x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
@@ -59,7 +62,8 @@ ccw_z2 z2 VSS 20f
 ccw_z3 z3 VSS 20f
 ccw_vref VREF VSS 60f
 ccw_in IN VSS 20f
-ccw_ys ys VSS 30f
+ccw_ysh ysh VSS 30f
+ccw_ysn ysn VSS 30f
 ccw_pd PD VSS 80f
 ccw_c1b c1b VSS 10f
 ccw_c2b c2b VSS 10f

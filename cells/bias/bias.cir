@@ -1,4 +1,4 @@
-.subckt bias PD IBP1 IBP2 IBP3 IBP4 IBN1 IBN2 IBN3 IBN4 REF YS VDD VSS
+.subckt bias PD IBP1 IBP2 IBP3 IBP4 IBN1 IBN2 IBN3 IBN4 REF YSH YSN VDD VSS
 
 XMINVP pdb PD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ pd inverter, full-swing gate
 XMINVN pdb PD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ pd inverter, full-swing gate
@@ -54,8 +54,8 @@ XMRK rsnk ngate VSS VSS sg13_hv_nmos w=16u l=2u ng=2 $ about 42u out of the offs
 XMRKC br ncas rsnk VSS sg13_hv_nmos w=16u l=1u ng=2 $ cascode, pd stack
 XMR2 ar ar REF REF sg13_hv_nmos w=6u l=0.45u ng=2 $ quarter of the cfoa x device xm2, source held on ref
 XMR4 br br REF REF sg13_hv_pmos w=24u l=0.4u ng=4 $ quarter of the cfoa x device xm4, source held on ref
-XMR1 YS YS ar ar sg13_hv_pmos w=5u l=0.4u ng=1 $ near a quarter of the cfoa y shifter xm1, trimmed for zero offset at tt
-XMR3 YS YS br br sg13_hv_nmos w=1.8u l=0.45u ng=1 $ near a quarter of the cfoa y shifter xm3, trimmed for zero offset at tt
+XMR1 YS YS ar ar sg13_hv_pmos w=6u l=0.4u ng=1 $ quarter of the cfoa y shifter xm1, so the replica tracks over temperature
+XMR3 YS YS br br sg13_hv_nmos w=1.8u l=0.45u ng=1 $ 1.2 quarters of the cfoa y shifter xm3, centres the lp offset over the corners
 XDR2 REF VDD VSS isolbox w=8u l=6u $ isolated well of xmr2
 XDR3 br VDD VSS isolbox w=8u l=6u $ isolated well of xmr3
 XMRPA ar PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks the replica on ref in pd so no well floats
@@ -63,4 +63,48 @@ XMRPB br pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks the replica on ref in
 XMYSN YS PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks ys on ref in pd
 XMYSP YS pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks ys on ref in pd
 
+XMTS tsrc pgate VDD VDD sg13_hv_pmos w=48u l=2u ng=4 $ second replica, same 42u as the first
+XMTSC at pcas tsrc VDD sg13_hv_pmos w=48u l=1u ng=4 $ cascode, pd stack
+XMTK tsnk ngate VSS VSS sg13_hv_nmos w=16u l=2u ng=2 $ 42u out of the second replica
+XMTKC bt ncas tsnk VSS sg13_hv_nmos w=16u l=1u ng=2 $ cascode, pd stack
+XMT2 at at YS YS sg13_hv_nmos w=6u l=0.45u ng=2 $ copy of xmr2 with its source on ys, so ys2 = ys - vos
+XMT4 bt bt YS YS sg13_hv_pmos w=24u l=0.4u ng=4 $ copy of xmr4
+XMT1 ys2 ys2 at at sg13_hv_pmos w=6u l=0.4u ng=1 $ copy of xmr1
+XMT3 ys2 ys2 bt bt sg13_hv_nmos w=1.8u l=0.45u ng=1 $ copy of xmr3
+XDT2 YS VDD VSS isolbox w=8u l=6u $ isolated well of xmt2
+XDT3 bt VDD VSS isolbox w=8u l=6u $ isolated well of xmt3
+XMTPA at PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks the second replica on ref in pd
+XMTPB bt pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks the second replica on ref in pd
+XMY2N ys2 PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks ys2 on ref in pd
+XMY2P ys2 pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks ys2 on ref in pd
+
+XRT1 YS t1 VSS rppd w=2u l=38u b=0 $ ladder of six 5k from ys to ys2, 1.4u at 40 mV of offset
+XRT2 t1 YSN VSS rppd w=2u l=38u b=0 $ ysn = ref - 4/3 vos nulls the notch summer's dc output
+XRT3 YSN YSH VSS rppd w=2u l=38u b=0 $ ysh = ref - 3/2 vos nulls lp, which carries 4 vos1 and both integrators' offsets
+XRT4 YSH t4 VSS rppd w=2u l=38u b=0 $ ladder
+XRT5 t4 t5 VSS rppd w=2u l=38u b=0 $ ladder
+XRT6 t5 ys2 VSS rppd w=2u l=38u b=0 $ ladder
+XCYH YSH REF cap_cmim w=30u l=30u $ 1.35p holds ysh at 5 MHz, where the summer's y input draws current through its shifters
+XCYN YSN REF cap_cmim w=30u l=30u $ 1.35p holds ysn
+
+Ccw_ngate ngate VSS 40f $ wire estimate, gate line to eleven nmos mirrors
+Ccw_pgate pgate VDD 40f $ wire estimate, gate line to eleven pmos mirrors
+Ccw_ncas ncas VSS 30f $ wire estimate
+Ccw_pcas pcas VDD 30f $ wire estimate
+Ccw_nres nres VSS 10f $ wire estimate
+Ccw_kick kick VSS 5f $ wire estimate
+Ccw_inject inject VSS 5f $ wire estimate
+Ccw_pdb pdb VSS 20f $ wire estimate
+Ccw_ar ar VSS 10f $ wire estimate
+Ccw_br br VSS 10f $ wire estimate
+Ccw_ys YS VSS 10f $ wire estimate
+Ccw_ys2 ys2 VSS 10f $ wire estimate
+Ccw_ysh YSH VSS 30f $ wire estimate, runs to the hp summer
+Ccw_ysn YSN VSS 30f $ wire estimate, runs to the notch summer
+Ccw_at at VSS 10f $ wire estimate
+Ccw_bt bt VSS 10f $ wire estimate
+Cwell_at at VSS 8f $ n-well junction of xmt1
+Cwell_ar ar VSS 8f $ n-well junction of xmr1, about 60 um2 at 0.1 fF/um2 plus its edge
+Cwell_ref REF VSS 16f $ n-well junction of xmr4, about 130 um2 plus its edge
+Cwell_ys YS VSS 16f $ n-well junction of xmt4
 .ends

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 260 60 260 {}
-L 4 -60 -20 -60 260 {}
-L 4 60 -20 60 260 {}
+L 4 -60 280 60 280 {}
+L 4 -60 -20 -60 280 {}
+L 4 60 -20 60 280 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=PD dir=inout}
 L 4 -80 0 -60 0 {}
 T {PD} -55 -6 0 0 0.2 0.2 {}
@@ -41,13 +41,16 @@ T {IBN4} -55 154 0 0 0.2 0.2 {}
 B 5 -62.5 177.5 -57.5 182.5 {name=REF dir=inout}
 L 4 -80 180 -60 180 {}
 T {REF} -55 174 0 0 0.2 0.2 {}
-B 5 -62.5 197.5 -57.5 202.5 {name=YS dir=inout}
+B 5 -62.5 197.5 -57.5 202.5 {name=YSH dir=inout}
 L 4 -80 200 -60 200 {}
-T {YS} -55 194 0 0 0.2 0.2 {}
-B 5 -62.5 217.5 -57.5 222.5 {name=VDD dir=inout}
+T {YSH} -55 194 0 0 0.2 0.2 {}
+B 5 -62.5 217.5 -57.5 222.5 {name=YSN dir=inout}
 L 4 -80 220 -60 220 {}
-T {VDD} -55 214 0 0 0.2 0.2 {}
-B 5 -62.5 237.5 -57.5 242.5 {name=VSS dir=inout}
+T {YSN} -55 214 0 0 0.2 0.2 {}
+B 5 -62.5 237.5 -57.5 242.5 {name=VDD dir=inout}
 L 4 -80 240 -60 240 {}
-T {VSS} -55 234 0 0 0.2 0.2 {}
-T {bias} -20 265 0 0 0.25 0.25 {}
+T {VDD} -55 234 0 0 0.2 0.2 {}
+B 5 -62.5 257.5 -57.5 262.5 {name=VSS dir=inout}
+L 4 -80 260 -60 260 {}
+T {VSS} -55 254 0 0 0.2 0.2 {}
+T {bias} -20 285 0 0 0.25 0.25 {}
