@@ -12,7 +12,9 @@ SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sch)
 .PHONY: help all schematics netlists test sim signoff clean
 
 help:
-	@echo "make all        type out schematics and netlist them into build/xschem"
+	@echo "make all        type out schematics, netlist them into build/xschem and draw the layout"
+	@echo "make layout     draw the cfoa leaf into build/gds/cfoa.gds"
+	@echo "make plots      redraw doc/plots/cfoa_layout.png from the layout"
 	@echo "make test       measurement tests (pytest)"
 	@echo "make sim        one bench at one corner: BENCH=$(BENCH) CORNER=$(CORNER)"
 	@echo "make signoff    signoff run on $(CONFIG)"
@@ -21,7 +23,7 @@ help:
 all: netlists
 
 schematics: $(SCHEMATICS)
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/cfoa_schematic.spice
 
 define cell_rules
 cells/$(1)/$(1).sch: cells/$(1)/$(1).cir cells/schgen.py
@@ -36,6 +38,28 @@ build/xschem/$(1).spice: cells/$(1)/$(1).sch
 	@! grep -E '^X.*sg13_hv_.mos.* (as|ad)=' $$@ || { echo "$(1) sets junction areas by hand"; exit 1; }
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+# the block dc bench probes devices by name, which the extracted cfoa renumbers
+build/xschem/cfoa_schematic.spice: build/xschem/cfoa.spice
+	sed 's/^\.subckt cfoa /.subckt cfoa_schematic /' $< > $@
+	@grep -q '^\.subckt cfoa_schematic ' $@ || { echo "no cfoa_schematic subcircuit in $@"; exit 1; }
+
+# cfoa leaf layout, with the nBuLay boxes that the isolbox instances of cfoa_wells must equal
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+all: layout
+layout:
+	@mkdir -p build/gds
+	rm -f build/gds/cfoa.gds build/gds/cfoa_nbulay.txt
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) cells/cfoa/cfoa_layout.tcl \
+		< /dev/null > build/gds/cfoa_layout.log 2>&1
+	@test -s build/gds/cfoa.gds || { echo "magic wrote no build/gds/cfoa.gds, see build/gds/cfoa_layout.log"; exit 1; }
+	grep '^nbulay ' build/gds/cfoa_layout.log > build/gds/cfoa_nbulay.txt
+	@test `wc -l < build/gds/cfoa_nbulay.txt` -eq 4 || { echo "cfoa_layout.log has no four nbulay lines"; exit 1; }
+
+.PHONY: plots
+plots: layout
+	$(PYTHON) doc/plots/plot_layout.py
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -52,13 +76,16 @@ clean:
 CROSSING_CORNERS := ss_3v0_85c ff_3v0_85c ff_3v0_m40c ss_3v0_m40c_rcbcs ff_3v6_85c_rcwcs sf_3v0_m40c fs_3v0_m40c sf_3v6_85c fs_3v6_85c
 CROSSING_BENCHES := cfoa_dc startup wake filter_ac filter_dc
 
-# outside CI: each block's shortest bench at the crossings of the specification's ranges
+# outside CI: each block's shortest bench at the crossings of the specification's ranges, make -j4 crossings
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner).log))
+
 .PHONY: crossings
-crossings: netlists
+crossings: $(CROSSING_RUNS)
+	@cat $(CROSSING_RUNS) | grep -E '^[a-z_0-9]+ [a-z_0-9]+: |failed' || true
+
+build/crossings/%.log: netlists layout
 	@mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-		signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-			--out build/crossings/$${bench}_$$corner > build/crossings/$${bench}_$$corner.log 2>&1 \
-			|| echo "$$bench $$corner: failed, see build/crossings/$${bench}_$$corner.log"; \
-		grep -h "^$$bench $$corner" build/crossings/$${bench}_$$corner.log || true; \
-	done; done
+	signoff sim crossings/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+		--samples 0 --out build/crossings/$* > $@.tmp 2>&1 \
+		|| echo "$*: failed, see $@" >> $@.tmp
+	mv $@.tmp $@

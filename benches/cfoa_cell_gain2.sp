@@ -1,0 +1,42 @@
+cfoa_cell_gain2, the drawn cfoa alone at non-inverting gain 2
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/circuit/drucfoabiquad.spice
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vref}
+rref mid ref 50
+vin src ref dc 0 ac 1
+rin src y 50
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+
+* bias cell, its three unused outputs loaded near their working voltages
+xbias pd ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 ref ysh ysn vdd 0 bias
+rp2 ibp2 vdd 10k
+rp3 ibp3 vdd 10k
+rp4 ibp4 vdd 10k
+rn2 ibn2 0 10k
+rn3 ibn3 0 10k
+rn4 ibn4 0 10k
+
+* amplifier under test
+xa y x z w ref pd ibp1 ibn1 vdd 0 cfoa_wells
+xrg x ref 0 rppd w=2u l={r_sum_l} b=0 m=1
+xrf w x 0 rppd w=2u l={r_sum_l} b=0 m=1
+cw w mid 1p
+rw w mid 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(w) v(mid)
+ac dec 100 100k 2g
+let out = v(w) - v(mid)
+wrdata cfoa_gain2.txt out
+let f_start = 100e3
+let f_stop = 2e9
+print f_start f_stop > cfoa_gain2_scalars.txt
+.endc
+.end
