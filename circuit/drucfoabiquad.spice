@@ -4,7 +4,7 @@
 .param r1_l=23.85u $ r1 near 3.2k, centres f0 at 5.0 MHz with rx, cz and the loaded w gains
 .param c_w=57.7u $ c1 = c2 near 5 pF
 .param rlead_l=0.8u $ about 130 ohm lead in series with c1 and c2 against the integrators' own lag
-.param cf_w=19.5u $ 0.57p across the bp and lp summing resistors, cancels the hp summer's lag at 5 MHz
+.param cf_w=20u $ 0.6p across the bp and lp summing resistors, cancels the hp summer's lag at 5 MHz
 .param r1c1_typ_ns=15.595 $ r1 c1 of the filter_ac replicas at tt
 
 .subckt cfoa_wells Y X Z W REF PD IBP IBN VDD VSS

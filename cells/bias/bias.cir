@@ -78,12 +78,11 @@ XMTPB bt pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks the second replica on
 XMY2N ys2 PD REF VSS sg13_hv_nmos w=1u l=0.6u ng=1 $ parks ys2 on ref in pd
 XMY2P ys2 pdb REF VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ parks ys2 on ref in pd
 
-XRT1 YS t1 VSS rppd w=2u l=38u b=0 $ ladder of six 5k from ys to ys2, 1.4u at 40 mV of offset
-XRT2 t1 YSN VSS rppd w=2u l=38u b=0 $ ysn = ref - 4/3 vos nulls the notch summer's dc output
-XRT3 YSN YSH VSS rppd w=2u l=38u b=0 $ ysh = ref - 3/2 vos nulls lp, which carries 4 vos1 and both integrators' offsets
-XRT4 YSH t4 VSS rppd w=2u l=38u b=0 $ ladder
-XRT5 t4 t5 VSS rppd w=2u l=38u b=0 $ ladder
-XRT6 t5 ys2 VSS rppd w=2u l=38u b=0 $ ladder
+XRT1 YS t1 VSS rppd w=2u l=45.6u b=0 $ ladder of five 6k from ys to ys2, its 1.2u at 36 mV of offset moves ys2 by about a sixth of vos, and the constant-gm bias keeps that share over the corners
+XRT2 t1 YSN VSS rppd w=2u l=45.6u b=0 $ ysn, two fifths of the loaded span, is ref - 4/3 vos and nulls the notch summer's dc output
+XRT3 YSN YSH VSS rppd w=2u l=45.6u b=0 $ ysh, three fifths of the loaded span, is ref - 3/2 vos and nulls lp, which carries 4 vos1 and both integrators' offsets
+XRT4 YSH t4 VSS rppd w=2u l=45.6u b=0 $ ladder
+XRT5 t4 ys2 VSS rppd w=2u l=45.6u b=0 $ ladder
 XCYH YSH REF cap_cmim w=30u l=30u $ 1.35p holds ysh at 5 MHz, where the summer's y input draws current through its shifters
 XCYN YSN REF cap_cmim w=30u l=30u $ 1.35p holds ysn
 
