@@ -27,20 +27,24 @@ set wr_vecnames
 option numdgt=12
 save v(in) v(lp) v(mid)
 
-tran 2n 10u 0 2n
+tran 2n 7u 0 2n
 let in = v(in) - v(mid)
 let lp = v(lp) - v(mid)
 wrdata tran_1mhz.txt in lp
-let t_stop = 10u
-let t_from = 4u
-let f_low = 1e6
-let f_high = 25e6
-print t_stop f_low f_high t_from > tran_scalars.txt
 
+* the filter settles in under 0.5 us, so 2 us of the 25 MHz tone is enough
 alter @vin[sin] = [ 0 0.1 25meg ]
-tran 0.5n 10u 0 0.5n
+tran 0.5n 3u 0 0.5n
 let in = v(in) - v(mid)
 let lp = v(lp) - v(mid)
 wrdata tran_25mhz.txt in lp
+
+let f_low = 1e6
+let t_from_low = 2u
+let t_stop_low = 7u
+let f_high = 25e6
+let t_from_high = 1u
+let t_stop_high = 3u
+print f_low t_from_low t_stop_low f_high t_from_high t_stop_high > tran_scalars.txt
 .endc
 .end

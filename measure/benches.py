@@ -140,13 +140,15 @@ def startup(folder):
 
 
 def tran(folder):
-    scalars = read_scalars(folder / "tran_scalars.txt", ("t_stop", "f_low", "f_high", "t_from"))
+    scalars = read_scalars(folder / "tran_scalars.txt",
+                           ("f_low", "t_from_low", "t_stop_low", "f_high", "t_from_high", "t_stop_high"))
     results = {}
-    for name, frequency in (("1mhz", scalars["f_low"]), ("25mhz", scalars["f_high"])):
-        t, v = read_table(folder / f"tran_{name}.txt", "time", ("in", "lp"), scalars["t_stop"])
-        start = figures.whole_cycles_start(frequency, scalars["t_from"], scalars["t_stop"], 5)
-        (source,) = figures.harmonic_amplitudes(t, v["in"], frequency, start, scalars["t_stop"], (1,))
-        (output,) = figures.harmonic_amplitudes(t, v["lp"], frequency, start, scalars["t_stop"], (1,))
+    for name, tone in (("1mhz", "low"), ("25mhz", "high")):
+        frequency, t_from, t_stop = (scalars[f"{key}_{tone}"] for key in ("f", "t_from", "t_stop"))
+        t, v = read_table(folder / f"tran_{name}.txt", "time", ("in", "lp"), t_stop)
+        start = figures.whole_cycles_start(frequency, t_from, t_stop, 5)
+        (source,) = figures.harmonic_amplitudes(t, v["in"], frequency, start, t_stop, (1,))
+        (output,) = figures.harmonic_amplitudes(t, v["lp"], frequency, start, t_stop, (1,))
         results[f"lp_{name}_db"] = float(figures.db(output / source))
     return results
 

@@ -87,13 +87,15 @@ def startup(folder):
 
 
 def tran(folder, t_from=0.5e-6):
-    t = time_grid(6e-6, 6000)
+    stops = {"1mhz": 6e-6, "25mhz": 2e-6}
     for name, frequency, gain_db in (("1mhz", 1e6, -0.2), ("25mhz", 25e6, -30)):
+        t = time_grid(stops[name], 6000)
         w = 2 * math.pi * frequency
         source = 0.1 * np.sin(w * t)
         lp = 0.05 + 0.1 * 10 ** (gain_db / 20) * np.sin(w * t - 1) + 1e-3 * np.sin(3 * w * t)
         write_table(folder / f"tran_{name}.txt", "time", t, {"in": source, "lp": lp})
-    write_scalars(folder / "tran_scalars.txt", t_stop=6e-6, f_low=1e6, f_high=25e6, t_from=t_from)
+    write_scalars(folder / "tran_scalars.txt", f_low=1e6, t_from_low=t_from, t_stop_low=stops["1mhz"],
+                  f_high=25e6, t_from_high=1e-6, t_stop_high=stops["25mhz"])
     return {"lp_1mhz_db": (-0.2, 0.01), "lp_25mhz_db": (-30, 0.05)}
 
 
@@ -209,6 +211,7 @@ def _cut(name, count):
     ("supply", supply, lambda folder: write_scalars(folder / "supply_scalars.txt", t_stop=8e-6), "missing"),
     ("startup", startup, _delete("startup_ref.txt"), "missing"),
     ("tran", lambda folder: tran(folder, t_from=2e-6), None, "whole cycles"),
+    ("tran", tran, _scale_axis("tran_25mhz.txt", 2), "ends at"),
     ("hd3", lambda folder: hd3(folder, t_stop=13e-6), None, "ends at"),
 ])
 def test_bad_run(tmp_path, bench, build, spoil, message):
