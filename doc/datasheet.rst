@@ -4,10 +4,13 @@ drucfoabiquad datasheet
 drucfoabiquad is a second-order continuous-time filter with simultaneous
 low-pass, band-pass, high-pass and notch outputs at 5.0 MHz and Q of 0.707,
 for IHP SG13G2 at 3.0 to 3.6 V. It consists of four CMOS current-feedback
-op-amps, a constant-gm bias with start-up, an offset replica, and rppd and
-cap_cmim passives. A high level on PD turns every current off and floats the
-outputs. All figures in this datasheet come from the schematic with estimated
-wire loads. None comes from a layout or a model yet.
+op-amps, a constant-gm bias with start-up, two offset replicas with a tap
+ladder, and rppd and cap_cmim passives. A high level on PD turns every
+current off. One CFOA with its PD switches is drawn in Magic (101 um by
+82 um) and its extracted netlist fills the four slots. Each table below names
+the run it comes from and whether the CFOA in it is extracted or schematic.
+The bias cell is a schematic with estimated wire loads in every run, and no
+figure comes from a model yet.
 
 Transfer functions
 ------------------
@@ -32,8 +35,10 @@ D = s^2 + s/tau1 + 1/(tau1 tau2):
      - (s^2 + 1/(tau1 tau2)) / D
 
 Then f0 = 1/(2 pi sqrt(tau1 tau2)) and Q = sqrt(tau1/tau2). R2 is two R1 in
-series and C1 equals C2, so tau2 is near 2 tau1. An rppd of about 190 Ohm in
-series with C1 and C2 gives the phase lead that cancels the HP summer's lag.
+series and C1 equals C2, so tau2 is near 2 tau1. A 0.6 pF cap_cmim across
+each of the HP summer's BP and LP resistors cancels the summer's lag, so the
+notch falls on the band-pass peak, and an rppd of about 130 Ohm in series
+with C1 and C2 offsets the integrators' own lag.
 
 Pins
 ----
@@ -50,8 +55,8 @@ Pins
        3.3 V for the HD3 figure
    * - LP, BP, HP, BR
      - output
-     - against VREF, each rated for 1 pF in parallel with 10 kOhm, floating in
-       PD
+     - against VREF, each rated for 1 pF in parallel with 10 kOhm. In PD the
+       W stage is off, but the pin stays on the 4 kOhm summing network
    * - VREF
      - input
      - mid-rail reference, VDD/2, source impedance at most 50 Ohm
@@ -67,24 +72,29 @@ Operating conditions
 
 The outputs are referred to VREF, but the VREF pin is not a common-mode node.
 R1, R2, C1 and C2 return their signal currents into it, so its source
-impedance enters the filter. At 50 Ohm f0 is 1.5% higher than at 0 Ohm and
-the notch, seen against the external mid-rail source, is 35.6 dB or deeper
-at 0 Ohm and 42.3 dB or deeper at 50 Ohm. The source impedance must not exceed
-50 Ohm.
+impedance enters the filter. At 50 Ohm f0 is about 0.5% higher than at
+0 Ohm. The return currents of R1 and C1 add in phase in VREF, which then
+carries about 2.4% of IN at 5 MHz, so the notch seen against the external
+mid-rail source is 46.6 dB or deeper at 0 Ohm and 34.2 dB or deeper at
+50 Ohm over the three corners. The source impedance must not exceed 50 Ohm.
 
 The W followers of the integrators drive BP and LP open loop, so the external
 load is part of g1 and g2. f0 is centred with 1 pF and 10 kOhm on every
-output. With the 10 kOhm loads removed, f0 rises by 3.1% (5.179 to
-5.212 MHz after normalisation over the three corners), still inside the
-window. Heavier loads than 10 kOhm lower f0 and are not characterised.
+output. With the 10 kOhm loads removed, f0 rises by 3% (5.133 to
+5.154 MHz after normalisation over the three corners), still inside the
+window. Heavier loads than 10 kOhm lower f0. With 5 pF on every output the
+notch falls to about 21 dB and HP peaks by 6.5 dB at ff, so the outputs must
+not be loaded beyond 1 pF until output isolation is added.
 
 Characteristics
 ---------------
 
-``signoff run signoff/drucfoabiquad.toml``, schematic, at tt (3.3 V, 27 C),
-ss (3.0 V, -40 C, passives at their high corner) and ff (3.6 V, 85 C, passives
-at their low corner). f0_norm is the band-pass peak frequency times the
-corner's R1C1 over that at tt, measured by replicas in the testbench.
+``signoff run signoff/drucfoabiquad.toml`` with the extracted CFOA in all
+four slots, at tt (3.3 V, 27 C), ss (3.0 V, -40 C, passives at their high
+corner) and ff (3.6 V, 85 C, passives at their low corner). f0_norm is the
+band-pass peak frequency times the corner's R1C1 over that at tt, measured by
+replicas in the testbench. The CFOA cell row comes from ``signoff run
+signoff/cfoa.toml``, the drawn cell alone.
 
 .. list-table::
    :header-rows: 1
@@ -97,75 +107,99 @@ corner's R1C1 over that at tt, measured by replicas in the testbench.
      - bench
    * - f0_norm
      - 4.7 to 5.3 MHz
-     - 5.029
-     - 5.016
-     - 5.070
+     - 4.987
+     - 4.980
+     - 5.020
      - filter_ac
    * - f0 without normalisation
      -
-     - 5.029
-     - 4.188
-     - 6.184
+     - 4.987
+     - 4.158
+     - 6.124
      - filter_ac
    * - Q
      - 0.62 to 0.85
-     - 0.696
-     - 0.697
-     - 0.696
+     - 0.701
+     - 0.702
+     - 0.701
      - filter_ac
    * - BP peak gain
      -
-     - 0.49 dB
-     - 0.43 dB
-     - 0.55 dB
+     - 0.07 dB
+     - 0.03 dB
+     - 0.13 dB
      - filter_ac
    * - notch depth, nominal
      - at least 26 dB
-     - 54.5
-     - 50.1
-     - 42.3
+     - 37.1
+     - 40.2
+     - 34.2
      - filter_ac
    * - notch depth, 30 mismatch samples at tt
      - at least 26 dB
-     - 50.1 worst
+     - 36.2 worst
      -
      -
+     - filter_ac
+   * - notch against the BP peak frequency
+     - within 2% (own)
+     - +0.19%
+     - +0.43%
+     - -0.15%
+     - filter_ac
+   * - the same, 30 mismatch samples at tt
+     - within 2% (own)
+     - -0.16 to +0.52%
+     -
+     -
+     - filter_ac
+   * - the same with VREF at 0 Ohm
+     - within 2% (own)
+     - -0.07%
+     - +0.20%
+     - -0.39%
      - filter_ac
    * - f0_norm without output loads
      - 4.7 to 5.3 MHz (own)
-     - 5.184
-     - 5.179
-     - 5.212
+     - 5.133
+     - 5.134
+     - 5.154
      - filter_ac
    * - f0_norm with VREF at 0 Ohm
      - 4.7 to 5.3 MHz (own)
-     - 4.955
-     - 4.949
-     - 4.986
+     - 4.966
+     - 4.958
+     - 4.993
+     - filter_ac
+   * - notch depth with VREF at 0 Ohm
+     - at least 26 dB (own)
+     - 57.3
+     - 55.8
+     - 46.6
      - filter_ac
    * - LP gain at 1 MHz
      - -0.5 to 0.5 dB
-     - -0.08
-     - -0.09
      - -0.07
+     - -0.07
+     - -0.06
      - tran
    * - LP gain at 25 MHz
      - at most -26 dB at tt
-     - -35.1
-     - -40.3
-     - -29.4
+     - -35.4
+     - -42.8
+     - -29.2
      - tran
    * - LP HD3, 0.6 Vpp at 500 kHz
      - at most -55 dBc at tt (stretch)
-     - -79.3
+     - -80.9
      -
      -
      - hd3
    * - CFOA bandwidth, gain 2, Rf 4 kOhm
      - at least 60 MHz
-     - 171
-     - 137
-     - 214
+     - 178.0
+     - 142.6
+     - 222.6
      - cfoa_gain2
    * - CFOA peaking at gain 2
      - at most 2 dB
@@ -173,29 +207,35 @@ corner's R1C1 over that at tt, measured by replicas in the testbench.
      - 0.0
      - 0.0
      - cfoa_gain2
+   * - drawn CFOA cell alone, bandwidth at gain 2
+     - at least 60 MHz
+     - 177.9
+     - 142.5
+     - 222.6
+     - cfoa_cell_gain2
    * - wake, 1% of the LP step
      - at most 1 us
-     - 0.271
-     - 0.374
-     - 0.202
+     - 0.323
+     - 0.472
+     - 0.268
      - wake
    * - active supply current
      - at most 4 mA at tt
-     - 2.77
-     - 1.99
-     - 3.86
+     - 2.82
+     - 2.02
+     - 3.93
      - supply
    * - PD supply current, IN at VREF
      - at most 1 uA
      - 0.0008
-     - 0.0005
-     - 0.0073
+     - 0.0004
+     - 0.0068
      - supply
    * - PD supply current, IN at VSS or VDD
      - at most 1 uA (own)
-     - 0.0010
+     - 0.0013
      - 0.0006
-     - 0.0081
+     - 0.0076
      - supply
    * - supply current after a 10 us ramp over forced start
      - 0.98 to 1.02
@@ -209,6 +249,9 @@ signal passes through the CFOAs' own capacitances.
 
 CFOA
 ----
+
+From the cfoa_dc testbench in the same run, one CFOA fed by the bias cell.
+This testbench probes devices by name, so its CFOA is the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -226,9 +269,9 @@ CFOA
      - 387 Ohm
      - 303 Ohm
    * - Rx over R1
-     - 0.105
-     - 0.108
-     - 0.101
+     - 0.111
+     - 0.114
+     - 0.107
    * - W output resistance
      - 304 Ohm
      - 324 Ohm
@@ -242,10 +285,19 @@ CFOA
      - +45.2 mV
      - -34.5 mV
 
-From the cfoa_dc testbench, one CFOA fed by the bias cell. The offset moves
-with temperature by about -0.7 mV/K, and between device types in a skewed
-lot (+110 mV at fs, 3.0 V, -40 C). The offset replica removes the summers'
-share from the filter.
+The offset moves with temperature by about -0.7 mV/K, and between device
+types in a skewed lot (+110 mV at fs, 3.0 V, -40 C). Over 30 mismatch samples
+at tt its one sigma is 3.1 mV from Y to X and 4.6 mV from Z to W. The taps
+YSH and YSN remove the summers' share from the filter.
+
+The drawn cell passes the kit's DRC with zero errors and matches its
+schematic in LVS. Its extraction adds 582 fF of wiring capacitance. The
+project's own measurement of the GDS (cells/kit_rules.py) gives a worst
+LU.b distance of 11.5 um against 20 um and no wide-metal spacing violation.
+The drawn leaf holds no isolbox, because signoff's LVS cannot read it. Its
+isolated p-wells (B, X, BW, W) are pins, and the top level joins them to
+isolbox instances of the drawn nBuLay sizes (5.88 by 7.74 um for B and BW,
+10.86 by 7.74 um for X and W).
 
 DC offsets
 ----------
@@ -258,44 +310,48 @@ DC offsets
      - ss
      - ff
    * - LP
-     - -32 mV
-     - +65 mV
-     - -140 mV
+     - +13 mV
+     - +41 mV
+     - -20 mV
    * - BP
      - +7 mV
      - -36 mV
-     - +51 mV
+     - +52 mV
    * - HP
      - +5 mV
      - -38 mV
      - +49 mV
    * - BR
-     - +11 mV
-     - -34 mV
-     - +60 mV
+     - -3 mV
+     - -13 mV
+     - +9 mV
 
-From the filter_dc testbench. Over 30 mismatch samples at tt the LP offset
-spans -141 to +67 mV. The project's own budget of 80 mV is not met (see the
+From the filter_dc testbench in the same run, extracted CFOA. Over 30
+mismatch samples at tt the LP offset spans -86.8 to +99.5 mV (49.5 mV one
+sigma), and 4 samples lie outside the project's own budget of 80 mV (see the
 pending list).
 
 Power-down
 ----------
 
 With PD high every bias node is held at a rail, the Z nodes and the replica
-output YS are parked on VREF, the gates of each diamond's output devices are
-parked on their own source so that X and W float whatever pulls them, and a
-series switch opens every level shifter. Supply current in PD is 7.3 nA at ff
-with IN at VREF, and 8.1 nA with IN pulled to VSS.
+outputs (YS, ys2 and through the ladder YSH and YSN) are parked on VREF, the
+gates of each diamond's output devices are parked on their own source so
+that X and W float whatever pulls them, and a series switch opens every
+level shifter. Supply current in PD is 6.8 nA at ff with IN at VREF, and
+7.6 nA with IN pulled to VSS (supply, same run).
 
 No device shorter than 0.6 um (NMOS) or 0.5 um (PMOS) sees more than 3.3 V on
-its gate in PD (pd_stress). At ff, 3.6 V, 64 off devices hold about 3.6 V
-between drain and source, above the kit's 3.3 V rating for sg13_hv MOS. They
-are, in each CFOA, the PD switches and inverter (XMIP, XMIN, XMPDN, XMPDP,
-XMPDD2, XMPDD4, XMPDCN, XMPDCP) and the cascode-bias feeders XMPC1 and XMNC2,
-and in the bias cell the output cascodes (XMSNKC1 to 4, XMSRCC1 to 4), the
-core devices XMP1 and XMN2, the cascode-bias devices XMNCS and XMPCS, the
+its gate in PD (pd_stress, same run). At ff, 3.6 V, 68 off devices hold about
+3.6 V across a pair of terminals, above the kit's 3.3 V rating for sg13_hv
+MOS. pd_stress lists them by instance in pd_stress_devices.txt. They are 11
+devices in each extracted CFOA, which the extraction names by number, among
+them its PD switches and inverter and the cascode-bias feeders (XMIP, XMIN,
+XMPDN, XMPDP, XMPDD2, XMPDD4, XMPDCN, XMPDCP, XMPC1 and XMNC2 in the
+schematic), and 24 in the bias cell: the output cascodes (XMSNKC1 to 4, XMSRCC1 to 4), the core
+devices XMP1 and XMN2, the cascode-bias devices XMNCS and XMPCS, the
 start-up devices XMSDET, XMSPRE and XMSUP1 to 4, and its PD switches and
-inverter. Stacking these is left for the drawn cell.
+inverter. None of them is stacked yet.
 
 Corner crossings
 ----------------

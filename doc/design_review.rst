@@ -3,11 +3,15 @@ Design review
 
 The plan was reviewed before design work, and again after the first circuit
 changed it (the offset replica in the bias cell, the PD parking of the output
-devices' gates, the passive lead and the Z compensation). Each review worked
+devices' gates, the passive lead and the Z compensation). The first circuit
+was then reviewed with short simulations, and the repairs and the drawn CFOA
+that followed were reviewed once more. Each review worked
 concrete cases by hand and with short simulations, and reported only faults
 that it could show. The tables below keep every fault, its fix and the run
-that covers it. Figures come from the schematic in ``signoff run
-signoff/drucfoabiquad.toml`` unless another run is named, at tt (3.3 V, 27 C),
+that covers it. Figures in the first three tables come from the schematic in
+``signoff run signoff/drucfoabiquad.toml`` unless another run is named. The
+last two tables take theirs from the same run with the extracted CFOA in the
+four slots and the bias cell as schematic, at tt (3.3 V, 27 C),
 ss (3.0 V, -40 C) and ff (3.6 V, 85 C). Crossing runs come from ``make
 crossings``.
 
@@ -190,9 +194,10 @@ Review of the changed plan
      - LP offset still over the 80 mV budget, because the replica corrects
        the summers only.
      - medium
-     - None yet. Taps at REF - 1.5 Vos for CFOA1 and REF - 4/3 Vos for CFOA4
-       would null LP and BR to first order.
-     - filter_dc: -140 mV at ff. Row lp_offset, pending.
+     - Taps at REF - 1.5 Vos for CFOA1 and REF - 4/3 Vos for CFOA4 on a
+       second replica, which null LP and BR to first order (see P4).
+     - filter_dc: -140 mV at ff before the taps, +13 / +41 / -20 mV after
+       them (extracted CFOA). Row lp_offset met.
    * - R3
      - The quarter-size replica doubles the summers' random offset.
      - low
@@ -206,3 +211,114 @@ Review of the changed plan
      - None. The residual is -3 to -7 mV at the three corners. The cascodes
        stay as the PD stack.
      - cfoa_dc prints ys_residual_mv. Crossing runs.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 22 37
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - C1
+     - tt: the notch sits 4.5% below f0 (band-pass peak 5.012 MHz, notch
+       4.786 MHz), so BR rejects only 22.7 dB at the band-pass peak. The HP
+       summer's lag is only partly offset by the rppd lead.
+     - high
+     - A 0.6 pF cap_cmim across each of the BP and LP summing resistors into
+       X1 cancels the summer's lag in its own loop. R1 re-centred, lead rppd
+       cut to about 130 Ohm. Project rows notch_at_f0 and notch_at_f0_vref0,
+       each also over 30 samples.
+     - filter_ac: notch against the band-pass peak +0.19 / +0.43 / -0.15%
+       at 50 Ohm and -0.07 / +0.20 / -0.39% at 0 Ohm (tt / ss / ff), -0.16 to
+       +0.52% and -0.43 to +0.26% over 30 samples. BR at the band-pass peak
+       36.9 / 38.8 / 34.2 dB. Met.
+   * - C2
+     - The CFOA's source-tied n-wells and the replica wells had no junction,
+       and the bias cell no wire loads. Estimated junctions moved Q at tt
+       from 0.696 to 0.693.
+     - low
+     - The extracted CFOA carries its own wells, with the isolbox junctions
+       one level up. Wire estimates on 16 bias nets and junction capacitors
+       on the replica wells.
+     - filter_ac on the extracted CFOA: Q 0.701 / 0.702 / 0.701. Met.
+   * - C3
+     - ngspice output cut inside its last value, or an axis in the wrong
+       unit, still gave figures.
+     - medium
+     - The reader requires the final newline and checks each axis against
+       the start and stop that the testbench prints. The three filter_ac
+       sweeps must share one axis.
+     - ``make test``: cut-short, wrong-unit and differing-sweep cases in
+       test_measure_reader.py and test_measure_cli.py fail as they must.
+       Passed.
+   * - C4
+     - test_measure_pd_stress.py skipped when build/ held no pd_stress run.
+     - low
+     - The test reads its own input under tests/cases/pd_stress.
+     - ``make test``: no test skips. Passed.
+   * - C5
+     - A bias transient testbench with its own model lines sat outside the
+       configuration.
+     - low
+     - Removed. The start-up and wake testbenches cover the bias cell.
+     - None needed.
+
+Review of the repairs and the drawn CFOA
+----------------------------------------
+
+The review covered the lead capacitors of C1, the YSH and YSN taps of the
+second offset attempt, and the drawn CFOA leaf with its isolated wells joined
+one level up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 22 37
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - P1
+     - The 1.35 pF capacitors on YSH and YSN were in the bias cell's device
+       list but not in the committed schematic, so the filter figures were
+       simulated without them. With them the notch moves by 1% of f0 at tt.
+     - high
+     - Schematic typed out again and the lead re-centred (cf_w 20 um). CI
+       types out every schematic and fails on a difference.
+     - .ci/run, schematic check. The figures of C1 include the capacitors.
+       Fixed.
+   * - P2
+     - 5 pF in parallel with 10 kOhm on every output: the notch sits -3.4 /
+       -2.6 / -4.2% from the band-pass peak and is only 21.9 / 23.4 /
+       20.5 dB deep, and HP peaks by 6.5 dB at ff, 2.8 dB of it from the lead
+       capacitors on X1.
+     - high
+     - Open. Series rppd on each output pin, outside the summers' feedback,
+       are not built yet.
+     - Short filter_ac runs with 5 pF loads. Listed in signoff/pending as
+       output_load_5pf.
+   * - P3
+     - With the summer's lag cancelled, the notch at VREF 50 Ohm is 37.1 /
+       40.2 / 34.2 dB against 54.5 dB at tt before. The R1 and C1 return
+       currents add in phase in VREF, which then carries 2.4% of IN at
+       5 MHz.
+     - medium
+     - None in the circuit. The datasheet states the depth at 0 and 50 Ohm.
+     - notch_depth over 30 samples at tt, 36.2 dB worst, and
+       notch_depth_vref0, 46.6 dB worst at ff. Met.
+   * - P4
+     - fs, 3.0 V, -40 C: the ladder's current loads ys2, so the taps sit at
+       1.42 to 1.44 of the replica's offset instead of 1.5, and LP reaches
+       +94 mV.
+     - medium
+     - Five equal segments with the taps at two and three fifths of the
+       loaded span. The loading share tracks rppd through the constant-gm
+       bias.
+     - cfoa_dc: YSH at 1.53 / 1.53 / 1.50 of YS (tt / ss / ff) and 1.50 at
+       fs. filter_dc: LP +13 / +41 / -20 mV, +61 mV at fs. Met.

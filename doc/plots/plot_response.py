@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Plot the four filter outputs from filter_ac runs of signoff into doc/plots/filter_response.png.
-
-Usage: python3 doc/plots/plot_response.py [RUN_ROOT], where RUN_ROOT holds one
-folder a corner (default build/signoff/drucfoabiquad/spec/filter_ac).
-"""
 import sys
 from pathlib import Path
 
@@ -29,7 +24,7 @@ def main():
         f, v = read_table(folder / "filter_ac.txt", "frequency", ("in",) + OUTPUTS, f_stop, complex_values=True)
         for name in OUTPUTS:
             axis.semilogx(f / 1e6, 20 * np.log10(np.abs(v[name])), label=name.upper())
-        axis.set_title(f"{corner}, schematic")
+        axis.set_title(f"{corner}, extracted CFOA")
         axis.set_xlabel("frequency (MHz)")
         axis.set_ylim(-60, 5)
         axis.grid(True, which="both", alpha=0.3)
