@@ -356,15 +356,22 @@ inverter. None of them is stacked yet.
 Corner crossings
 ----------------
 
-``make crossings`` runs the CFOA, start-up, wake, AC and DC benches at
-ss and ff at 3.0 V and 85 C, ff at 3.0 V and -40 C, ss at 3.0 V and -40 C with
-low passives, ff at 3.6 V and 85 C with high passives, and sf and fs at
-3.0 V, -40 C and at 3.6 V, 85 C. Every crossing starts up, wakes within
-0.36 us and keeps f0_norm between 4.90 and 5.11 MHz (5.07 to 5.25 MHz without
-the output loads) with Q between 0.694 and 0.701 and a notch of at least
-42 dB. The LP offset reaches +220 mV at fs, 3.0 V, -40 C and -287 mV at sf,
-3.6 V, 85 C. At fs, 3.0 V, -40 C a lone CFOA with Y at VREF + 200 mV keeps
-only 47 mV of saturation margin on its NMOS X device, because its own offset
-lifts X by 110 mV. In the filter the summers' X nodes are held on VREF by the
-replica, and the integrators' X nodes by R1 and R2. These figures come from one run of ``make crossings`` on the
-present circuit. The crossings are not part of CI.
+``make -j4 crossings`` runs the CFOA, start-up, wake, AC and DC testbenches
+with the extracted CFOA at ss and ff at 3.0 V and 85 C, ff at 3.0 V and
+-40 C, ss at 3.0 V and -40 C with low passives, ff at 3.6 V and 85 C with
+high passives, and sf and fs at 3.0 V, -40 C and at 3.6 V, 85 C. Every
+crossing starts up and wakes within 0.41 us. f0_norm stays between 4.88 and
+5.05 MHz (5.04 to 5.18 MHz without the output loads), Q between 0.700 and
+0.703, the notch at 34.8 dB or deeper and within -0.23 to +0.43% of the
+band-pass peak (-0.58 to +0.17% with VREF at 0 Ohm). The LP offset stays
+within -35 to +61 mV.
+
+Two of the project's own CFOA rows are missed there, in a lone CFOA of the
+cfoa_dc testbench. At fs, 3.0 V, -40 C the NMOS X device keeps only 44 mV of
+saturation margin with Y at VREF + 200 mV against 50 mV, because the CFOA's
+own offset lifts X by 110 mV. In the filter the summers' X nodes are held
+near VREF by the taps, and the integrators' X nodes by R1 and R2. At ss,
+3.0 V, 85 C Rx over R1 reaches 0.119 against 0.115, and f0_norm there is
+4.88 MHz, inside its window. Both are listed in the pending list. These
+figures come from one run of ``make -j4 crossings`` on the present circuit.
+The crossings are not part of CI.
