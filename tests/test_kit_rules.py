@@ -38,8 +38,8 @@ def run(path, *extra):
     return subprocess.run([sys.executable, str(SCRIPT), str(path), *extra], capture_output=True, text=True, timeout=120)
 
 
-def figures(path):
-    result = run(path)
+def figures(path, *extra):
+    result = run(path, *extra)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["lub_worst_um", "spacing_violations"]
@@ -244,8 +244,6 @@ def test_flattens_hierarchy(tmp_path):
 def test_drawn_cfoa():
     gds = ROOT / "build" / "gds" / "cfoa.gds"
     assert gds.is_file(), f"{gds} is missing, make layout draws it"
-    result = run(gds, "cfoa")
-    assert result.returncode == 0, result.stderr
-    values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(values["lub_worst_um"]) <= 20
-    assert int(values["spacing_violations"]) == 0
+    worst, violations, _ = figures(gds, "cfoa")
+    assert worst <= 20
+    assert violations == 0
