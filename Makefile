@@ -1,19 +1,20 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := cfoa bias
+CELLS := cfoa bias outbuf
 CONFIG ?= signoff/drucfoabiquad.toml
 BENCH ?= filter_ac
 CORNER ?= tt_3v3_27c
 
 NETLISTS := $(foreach cell,$(CELLS),build/xschem/$(cell).spice)
-SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).sch)
 
-.PHONY: help all schematics netlists test sim signoff clean
+.PHONY: help all netlists test sim signoff clean
 
 help:
-	@echo "make all        type out schematics, netlist them into build/xschem and draw the layout"
+	@echo "make all        netlist the schematics into build/xschem and draw the layout"
 	@echo "make layout     draw the cfoa leaf into build/gds/cfoa.gds"
+	@echo "make model      compile the Verilog-A cfoa into build/model/cfoa.osdi"
+	@echo "make model-record  f0 and Q of the model over 300 seeded draws, outside CI"
 	@echo "make plots      redraw doc/plots/cfoa_layout.png from the layout"
 	@echo "make test       measurement tests (pytest)"
 	@echo "make sim        one bench at one corner: BENCH=$(BENCH) CORNER=$(CORNER)"
@@ -22,13 +23,9 @@ help:
 
 all: netlists
 
-schematics: $(SCHEMATICS)
 netlists: $(NETLISTS) build/xschem/cfoa_schematic.spice
 
 define cell_rules
-cells/$(1)/$(1).sch: cells/$(1)/$(1).cir cells/schgen.py
-	$(PYTHON) cells/schgen.py $$<
-
 build/xschem/$(1).spice: cells/$(1)/$(1).sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd cells/$(1) && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -56,6 +53,22 @@ layout:
 	@test -s build/gds/cfoa.gds || { echo "magic wrote no build/gds/cfoa.gds, see build/gds/cfoa_layout.log"; exit 1; }
 	grep '^nbulay ' build/gds/cfoa_layout.log > build/gds/cfoa_nbulay.txt
 	@test `wc -l < build/gds/cfoa_nbulay.txt` -eq 4 || { echo "cfoa_layout.log has no four nbulay lines"; exit 1; }
+
+# verilog-a cfoa for the model bench
+.PHONY: model
+all: model
+model: build/model/cfoa.osdi
+
+build/model/cfoa.osdi: model/cfoa.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
+
+# outside CI: f0 and Q of the model over 300 seeded draws, from the model bench's logs of the last signoff run
+MODEL_LOGS ?= $(wildcard build/signoff/drucfoabiquad/spec/model/*/command.log)
+.PHONY: model-record
+model-record: model
+	$(PYTHON) -m model.record $(MODEL_LOGS)
 
 .PHONY: plots
 plots: layout

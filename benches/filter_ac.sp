@@ -90,5 +90,21 @@ let z2 = v(xf.z2) - v(mid)
 let z3 = v(xf.z3) - v(mid)
 wrdata filter_ac_vref0.txt in hp bp lp br z2 z3
 
+* 5 pF on every output, 10 kOhm kept, vref source back at 50 ohm
+alter rref = 50
+alter clp = 5p
+alter cbp = 5p
+alter chp = 5p
+alter cbr = 5p
+ac dec 200 100k 100meg
+let in = v(in) - v(mid)
+let hp = v(hp) - v(mid)
+let bp = v(bp) - v(mid)
+let lp = v(lp) - v(mid)
+let br = v(br) - v(mid)
+let z2 = v(xf.z2) - v(mid)
+let z3 = v(xf.z3) - v(mid)
+wrdata filter_ac_5pf.txt in hp bp lp br z2 z3
+
 .endc
 .end

@@ -1,11 +1,12 @@
 * drucfoabiquad universal biquad, hand-written top level
 
 .param r_sum_l=30.6u $ 4.0k summing resistors
-.param r1_l=23.85u $ r1 near 3.2k, centres f0 at 5.0 MHz with rx, cz and the loaded w gains
+.param r1_l=24.9u $ r1 near 3.3k, centres f0 at 5.0 MHz with rx, cz and the w gains into the summing resistors
 .param c_w=57.7u $ c1 = c2 near 5 pF
 .param rlead_l=0.8u $ about 130 ohm lead in series with c1 and c2 against the integrators' own lag
-.param cf_w=20u $ 0.6p across the bp and lp summing resistors, cancels the hp summer's lag at 5 MHz
-.param r1c1_typ_ns=15.595 $ r1 c1 of the filter_ac replicas at tt
+.param cf_w=16u $ 0.4p across the bp and lp summing resistors, sets the notch midway between its places at 1 pF and 5 pF loads
+.param rout_l=1.8u $ about 260 ohm, with the buffer's own 1.2k gives unity lp gain into 10 kOhm and damps a capacitive load
+.param r1c1_typ_ns=16.274 $ r1 c1 of the filter_ac replicas at tt
 
 .subckt cfoa_wells Y X Z W REF PD IBP IBN VDD VSS
 * the drawn cfoa holds no isolbox, its isolated p-wells are joined here, sized as drawn
@@ -22,44 +23,64 @@ xdi4 W VDD VSS isolbox w=10.86u l=7.74u $ w device xm2w
 xbias PD ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 VREF ysh ysn VDD VSS bias
 
 * hp summer
-x1 ysh x1 z1 HP VREF PD ibp1 ibn1 VDD VSS cfoa_wells
+x1 ysh x1 z1 hpw VREF PD ibp1 ibn1 VDD VSS cfoa_wells
 xrin IN x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
-xrbp1 BP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
-xrlp1 LP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
-xcf1 BP x1 cap_cmim w={cf_w} l={cf_w} m=1
-xcf2 LP x1 cap_cmim w={cf_w} l={cf_w} m=1
-xrhp1 HP x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrbp1 bpw x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrlp1 lpw x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xcf1 bpw x1 cap_cmim w={cf_w} l={cf_w} m=1
+xcf2 lpw x1 cap_cmim w={cf_w} l={cf_w} m=1
+xrhp1 hpw x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 
 * integrator 1
-x2 HP x2 z2 BP VREF PD ibp2 ibn2 VDD VSS cfoa_wells
+x2 hpw x2 z2 bpw VREF PD ibp2 ibn2 VDD VSS cfoa_wells
 xr1 x2 VREF VSS rppd w=2u l={r1_l} b=0 m=1
 xc1 z2 c1b cap_cmim w={c_w} l={c_w} m=1
 xrl1 c1b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
 
 * integrator 2, r2 is two r1 in series
-x3 BP x3 z3 LP VREF PD ibp3 ibn3 VDD VSS cfoa_wells
+x3 bpw x3 z3 lpw VREF PD ibp3 ibn3 VDD VSS cfoa_wells
 xr2a x3 r2m VSS rppd w=2u l={r1_l} b=0 m=1
 xr2b r2m VREF VSS rppd w=2u l={r1_l} b=0 m=1
 xc2 z3 c2b cap_cmim w={c_w} l={c_w} m=1
 xrl2 c2b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
 
 * notch summer
-x4 ysn x4 z4 BR VREF PD ibp4 ibn4 VDD VSS cfoa_wells
-xrhp4 HP x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
-xrlp4 LP x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
-xrbr4 BR x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+x4 ysn x4 z4 brw VREF PD ibp4 ibn4 VDD VSS cfoa_wells
+xrhp4 hpw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrlp4 lpw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrbr4 brw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+
+* output buffers from each z node, outside every feedback loop, then the output resistors
+xbhp z1 hpb PD ibp1 ibn1 VDD VSS outbuf
+xbbp z2 bpb PD ibp2 ibn2 VDD VSS outbuf
+xblp z3 lpb PD ibp3 ibn3 VDD VSS outbuf
+xbbr z4 brb PD ibp4 ibn4 VDD VSS outbuf
+xrohp hpb HP VSS rppd w=2u l={rout_l} b=0 m=1
+xrobp bpb BP VSS rppd w=2u l={rout_l} b=0 m=1
+xrolp lpb LP VSS rppd w=2u l={rout_l} b=0 m=1
+xrobr brb BR VSS rppd w=2u l={rout_l} b=0 m=1
 
 * wire estimates between blocks
-ccw_hp HP VSS 40f
-ccw_bp BP VSS 40f
-ccw_lp LP VSS 40f
-ccw_br BR VSS 20f
+ccw_hp hpw VSS 40f
+ccw_bp bpw VSS 40f
+ccw_lp lpw VSS 40f
+ccw_br brw VSS 20f
+ccw_hpb hpb VSS 20f
+ccw_bpb bpb VSS 20f
+ccw_lpb lpb VSS 20f
+ccw_brb brb VSS 20f
+ccw_hpo HP VSS 20f
+ccw_bpo BP VSS 20f
+ccw_lpo LP VSS 20f
+ccw_bro BR VSS 20f
 ccw_x1 x1 VSS 30f
 ccw_x2 x2 VSS 20f
 ccw_x3 x3 VSS 20f
 ccw_x4 x4 VSS 30f
-ccw_z2 z2 VSS 20f
-ccw_z3 z3 VSS 20f
+ccw_z1 z1 VSS 20f
+ccw_z2 z2 VSS 30f
+ccw_z3 z3 VSS 30f
+ccw_z4 z4 VSS 20f
 ccw_vref VREF VSS 60f
 ccw_in IN VSS 20f
 ccw_ysh ysh VSS 30f

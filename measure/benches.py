@@ -6,7 +6,8 @@ from . import figures, netlist
 from .reader import MeasureError, read_last_row, read_scalars, read_table
 
 FILTER_NODES = ("in", "hp", "bp", "lp", "br", "z2", "z3")
-FILTER_RUNS = {"loaded": "filter_ac.txt", "open": "filter_ac_open.txt", "vref0": "filter_ac_vref0.txt"}
+FILTER_RUNS = {"loaded": "filter_ac.txt", "open": "filter_ac_open.txt", "vref0": "filter_ac_vref0.txt",
+               "load5p": "filter_ac_5pf.txt"}
 
 # rating of the sg13_hv devices, and the shortest gate lengths that may see the full 3.6 V across the oxide
 MOS_RATING_V = 3.3
@@ -37,7 +38,7 @@ def filter_ac(folder):
 
     results = {}
     peaks = {}
-    for run, suffix in (("loaded", ""), ("open", "_open"), ("vref0", "_vref0")):
+    for run, suffix in (("loaded", ""), ("open", "_open"), ("vref0", "_vref0"), ("load5p", "_5pf")):
         f_run, v_run = runs[run]
         f0, peak_db = figures.bandpass_peak(f_run, v_run["bp"])
         peaks[run] = f0
@@ -49,6 +50,8 @@ def filter_ac(folder):
 
     notch_db, f_notch = figures.notch(f, v["br"])
     notch_vref0_db, f_notch_vref0 = figures.notch(runs["vref0"][0], runs["vref0"][1]["br"])
+    f_5pf, v_5pf = runs["load5p"]
+    notch_5pf_db, f_notch_5pf = figures.notch(f_5pf, v_5pf["br"])
 
     # excess phase at 5 MHz, positive for lag, from the run whose vref is the bench's mid-rail
     f_ideal, ideal = runs["vref0"]
@@ -63,6 +66,10 @@ def filter_ac(folder):
         "f_notch_mhz": f_notch / 1e6,
         "notch_offset_pct": 100 * (f_notch - peaks["loaded"]) / peaks["loaded"],
         "notch_offset_vref0_pct": 100 * (f_notch_vref0 - peaks["vref0"]) / peaks["vref0"],
+        "notch_5pf_db": notch_5pf_db,
+        "notch_offset_5pf_pct": 100 * (f_notch_5pf - peaks["load5p"]) / peaks["load5p"],
+        "hp_peak_db": figures.peak_gain_db(v["hp"] / v["in"]),
+        "hp_peak_5pf_db": figures.peak_gain_db(v_5pf["hp"] / v_5pf["in"]),
         "br_at_f0_db": figures.rejection_at(f, v["br"], peaks["loaded"]),
         "bp_z2_1mhz": figures.gain_at(f, v["bp"] / v["z2"], 1e6),
         "lp_z3_1mhz": figures.gain_at(f, v["lp"] / v["z3"], 1e6),

@@ -106,6 +106,10 @@ def gain_at(f, ratio, at):
     return interpolate(math.log10(at), np.log10(f), np.abs(ratio), "gain frequency")
 
 
+def peak_gain_db(ratio):
+    return float(db(ratio).max())
+
+
 def amplifier_response(f, out):
     """Return the low-frequency gain (dB), -3 dB bandwidth and peaking (dB)."""
     level = db(out)

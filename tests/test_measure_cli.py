@@ -13,14 +13,15 @@ ROOT = Path(__file__).resolve().parents[1]
 DELAYS = (1e-9, 2e-9, 0.5e-9)
 FILTER_FIGURES = (
     "f0_mhz", "f0_norm_mhz", "q", "bp_peak_db", "f0_open_mhz", "f0_open_norm_mhz", "q_open", "f0_vref0_mhz",
-    "f0_vref0_norm_mhz", "q_vref0", "notch_db", "notch_vref0_db", "notch_vref_delta_db", "f_notch_mhz",
-    "notch_offset_pct", "notch_offset_vref0_pct", "br_at_f0_db", "bp_z2_1mhz", "lp_z3_1mhz", "hp_excess_mrad",
+    "f0_vref0_norm_mhz", "q_vref0", "f0_5pf_mhz", "f0_5pf_norm_mhz", "q_5pf", "notch_db", "notch_vref0_db", "notch_vref_delta_db", "f_notch_mhz",
+    "notch_offset_pct", "notch_offset_vref0_pct", "notch_5pf_db", "notch_offset_5pf_pct", "hp_peak_db",
+    "hp_peak_5pf_db", "br_at_f0_db", "bp_z2_1mhz", "lp_z3_1mhz", "hp_excess_mrad",
     "int1_excess_mrad", "int2_excess_mrad",
 )
 
 
-def filter_nodes(f, f0, delays, notch, residue):
-    s, w0, q = 2j * math.pi * f, 2 * math.pi * f0, 0.7
+def filter_nodes(f, f0, delays, notch, residue, q=0.7):
+    s, w0 = 2j * math.pi * f, 2 * math.pi * f0
     summer, integrator1, integrator2 = (np.exp(-s * delay) for delay in delays)
     k1 = w0 / q / s * integrator1
     k2 = w0 * q / s * integrator2
@@ -29,8 +30,10 @@ def filter_nodes(f, f0, delays, notch, residue):
             "br": notch_response(f, f0, q, notch, residue), "z2": k1 * hp / 0.97, "z3": k1 * k2 * hp / 0.95}
 
 
-def filter_ac(folder, delays=DELAYS, notches=(1.0, 1.0), f0_vref0=4.9e6):
+def filter_ac(folder, delays=DELAYS, notches=(1.0, 1.0, 1.0), f0_vref0=4.9e6):
     f = log_sweep(1e5, 100e6, 200)
+    # the 5 pF run peaks at q = 1, so its high-pass output rises Q^2 / sqrt(Q^2 - 1/4) above the passband
+    write_table(folder / "filter_ac_5pf.txt", "frequency", f, filter_nodes(f, 5.2e6, (0, 0, 0), notches[2], 0.05, q=1.0))
     write_table(folder / "filter_ac.txt", "frequency", f, filter_nodes(f, 4.9e6, delays, notches[0], 0.01))
     write_table(folder / "filter_ac_vref0.txt", "frequency", f, filter_nodes(f, f0_vref0, delays, notches[1], 0.02))
     write_table(folder / "filter_ac_open.txt", "frequency", f, filter_nodes(f, 4.9e6, delays, 1.0, 0.01))
@@ -38,7 +41,9 @@ def filter_ac(folder, delays=DELAYS, notches=(1.0, 1.0), f0_vref0=4.9e6):
     lag = [2 * math.pi * 5e6 * delay * 1e3 for delay in delays]
     return {"hp_excess_mrad": (lag[0], 0.5), "int1_excess_mrad": (lag[1], 0.5), "int2_excess_mrad": (lag[2], 0.5),
             "bp_z2_1mhz": (0.97, 1e-4), "lp_z3_1mhz": (0.95, 1e-4), "notch_db": (40.09, 0.1),
-            "notch_vref_delta_db": (20 * math.log10(0.02 / 0.01), 0.1), "f_notch_mhz": (4.9, 0.005)}
+            "notch_vref_delta_db": (20 * math.log10(0.02 / 0.01), 0.1), "f_notch_mhz": (4.9, 0.005),
+            "f0_5pf_mhz": (5.2, 0.005), "q_5pf": (1.0, 0.01), "hp_peak_5pf_db": (20 * math.log10(1 / math.sqrt(0.75)), 0.01),
+            "notch_5pf_db": (20 * math.log10(1.05 / 0.05), 0.1)}
 
 
 def notch_response(f, f0, q, shift, residue):
@@ -131,7 +136,7 @@ def test_good_run(tmp_path, build):
             assert figures[f"f0{suffix}_mhz"] == pytest.approx(figures["f0_mhz"], rel=1e-9)
 
 
-@pytest.mark.parametrize("notches", [(0.97, 1.03), (1.03, 0.97), (1.0, 0.97)])
+@pytest.mark.parametrize("notches", [(0.97, 1.03, 1.0), (1.03, 0.97, 0.98), (1.0, 0.97, 1.02)])
 def test_notch_offsets(tmp_path, notches):
     # the vref0 run has its own peak, so each offset must take its own run's peak and notch
     filter_ac(tmp_path, delays=(0, 0, 0), notches=notches, f0_vref0=5.1e6)
@@ -141,9 +146,11 @@ def test_notch_offsets(tmp_path, notches):
 
     # the residue moves the minimum a little, so it is found on a dense grid
     for name, f0, shift, residue in (("notch_offset_pct", 4.9e6, notches[0], 0.01),
-                                     ("notch_offset_vref0_pct", 5.1e6, notches[1], 0.02)):
+                                     ("notch_offset_vref0_pct", 5.1e6, notches[1], 0.02),
+                                     ("notch_offset_5pf_pct", 5.2e6, notches[2], 0.05)):
+        q = 1.0 if name == "notch_offset_5pf_pct" else 0.7
         dense = np.geomspace(0.9 * f0, 1.1 * f0, 200001)
-        bottom = dense[np.argmin(np.abs(notch_response(dense, f0, 0.7, shift, residue)))]
+        bottom = dense[np.argmin(np.abs(notch_response(dense, f0, q, shift, residue)))]
         assert figures[name] == pytest.approx(100 * (bottom / f0 - 1), abs=0.005), name
         assert figures[name] == pytest.approx(100 * (shift - 1), abs=0.1), name
 
@@ -193,6 +200,7 @@ def _cut(name, count):
 @pytest.mark.parametrize("bench, build, spoil, message", [
     ("filter_ac", filter_ac, _delete("filter_ac_vref0.txt"), "missing"),
     ("filter_ac", filter_ac, _delete("filter_ac_open.txt"), "missing"),
+    ("filter_ac", filter_ac, _delete("filter_ac_5pf.txt"), "missing"),
     ("filter_ac", filter_ac, _garble("filter_ac.txt"), "not a number"),
     ("filter_ac", filter_ac, lambda folder: write_scalars(folder / "filter_ac_scalars.txt", f_stop=100e6,
                                                           r1c1_ratio=1.02), "missing f_start"),

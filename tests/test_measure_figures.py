@@ -128,3 +128,14 @@ def test_rejection_off_the_sweep():
     for at in (5e4, 2e8, FILTER_SWEEP[1], FILTER_SWEEP[-2]):
         with pytest.raises(MeasureError, match="edge of the sweep"):
             figures.rejection_at(FILTER_SWEEP, br, at)
+
+
+@pytest.mark.parametrize("q, peak_db", [(1.0, 20 * math.log10(1 / math.sqrt(0.75))), (2.0, 20 * math.log10(4 / math.sqrt(3.75)))])
+def test_highpass_peaking(q, peak_db):
+    s, w0, d = biquad(FILTER_SWEEP, 5e6, q)
+    assert figures.peak_gain_db(s**2 / d) == pytest.approx(peak_db, abs=0.01)
+
+
+def test_highpass_without_peaking():
+    s, w0, d = biquad(FILTER_SWEEP, 5e6, 0.5)
+    assert -0.05 < figures.peak_gain_db(0.5 * s**2 / d) + 20 * math.log10(2) < 0

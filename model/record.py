@@ -1,0 +1,202 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from measure import figures
+from measure.reader import MeasureError, read_scalars, read_table
+from model.bench import OSDI, ROOT, SOURCE, TESTBENCH, TOP, WRAPPER, parameters_from_figures
+
+LIMITS = ROOT / "signoff" / "drucfoabiquad.limits.toml"
+BIAS = ROOT / "build" / "xschem" / "bias.spice"
+OUTBUF = ROOT / "build" / "xschem" / "outbuf.spice"
+FOLDER = ROOT / "build" / "model_record"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+DRAWS = 300
+SEED = 20240611
+WORKERS = 3
+START, STOP = 1e6, 100e6
+
+# the kit's statistical libraries give rppd sheet resistance and cmim area capacitance 3.3 % one sigma
+RPPD_SHEET, CMIM_AREA, GLOBAL_SIGMA = 260.0, 1.5e-15, 0.033
+
+# the kit's typical resistor and capacitor sections, with the global values drawn and each device's
+# mismatch left to the kit's mismatch models, which ngspice draws from the deck's seed
+# itl1=1000 because one draw's operating point at ss -40 C needed more than the default 100 iterations
+DECK = Template("""\
+model record draw $draw
+.lib $kit/models/cornerMOSlv.lib mos_$process
+.lib $kit/models/cornerMOShv.lib mos_$process
+.lib $kit/models/cornerDIO.lib dio_$process
+.param rsh_rppd=$rsh rsh_rhigh=1360 rsh_rsil=7.0 res_area=1.0 res_rpara=1.0
+.include $kit/models/resistors_mod_mismatch.lib
+.param cap_carea=$carea cap_cpara=1.0
+.include $kit/models/capacitors_mod_mismatch.lib
+.option seed=$draw method=gear reltol=1e-4 itl1=1000
+.temp $temp
+.param vdd=$vdd vref=$vref
+.include $bias
+.include $outbuf
+.include $top
+$wrapper
+$testbench
+vr1 r1a 0 dc 0 ac 1
+xr1rep r1a 0 0 rppd w=2u l={r1_l} b=0 m=1
+vc1 c1a 0 dc 0 ac 1
+xc1rep c1a 0 cap_cmim w={c_w} l={c_w} m=1
+vtyp typ 0 {r1c1_typ_ns}
+rtyp typ 0 1meg
+
+.control
+pre_osdi $osdi
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(bp) v(mid) v(typ) i(vr1) i(vc1)
+op
+let typ = v(typ)
+ac dec 100 $start $stop
+let bp = v(bp) - v(mid)
+wrdata draw_$draw.txt bp
+let r1 = 1 / abs(real(i(vr1)[0]))
+let c1 = abs(imag(i(vc1)[0])) / (2 * pi * frequency[0])
+let r1c1_ratio = real(r1 * c1 * 1e9) / op1.typ
+print r1c1_ratio > draw_${draw}_scalars.txt
+.endc
+.end
+""")
+
+
+def read_figures(log):
+    values = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            values[match[1]] = float(match[2])
+    return values
+
+
+def corner_runs(logs, corners):
+    runs = {}
+    for log in logs:
+        name = Path(log).parent.name
+        if name not in corners:
+            raise MeasureError(f"{log}: {name} is no corner of {LIMITS.name}")
+        runs[name] = parameters_from_figures(read_figures(log), corners[name]["params"]["vref"])
+    missing = sorted(set(corners) - set(runs))
+    if missing:
+        raise MeasureError(f"no model bench log for {', '.join(missing)}")
+    return runs
+
+
+def window(limits, row):
+    rows = [spec for spec in limits["spec"] if spec["name"] == row]
+    if len(rows) != 1:
+        raise MeasureError(f"{LIMITS.name}: no single row {row}")
+    return rows[0]["min"], rows[0]["max"]
+
+
+def plan(runs):
+    rng = np.random.default_rng(SEED)
+    names = sorted(runs)
+    rx = [run["rx"] for run in runs.values()]
+    cz = [run["cz"] for run in runs.values()]
+    draws = []
+    for draw in range(1, DRAWS + 1):
+        corner = names[rng.integers(len(names))]
+        draws.append({
+            "draw": draw,
+            "corner": corner,
+            "rsh": RPPD_SHEET * (1 + GLOBAL_SIGMA * rng.standard_normal()),
+            "carea": CMIM_AREA * (1 + GLOBAL_SIGMA * rng.standard_normal()),
+            "rx": rng.uniform(min(rx), max(rx)),
+            "cz": rng.uniform(min(cz), max(cz)),
+        })
+    return draws
+
+
+def simulate(draw, runs, corners):
+    corner = corners[draw["corner"]]
+    parameters = runs[draw["corner"]] | {"rx": draw["rx"], "cz": draw["cz"]}
+    listed = " ".join(f"{name}={value:.6e}" for name, value in parameters.items())
+    number = draw["draw"]
+    deck = FOLDER / f"draw_{number}.sp"
+    deck.write_text(DECK.substitute(
+        draw=number, kit=KIT, process=corner["process"], rsh=f"{draw['rsh']:.4f}", carea=f"{draw['carea']:.5e}",
+        temp=corner["temp"], vdd=corner["vdd"], vref=corner["params"]["vref"], bias=BIAS, outbuf=OUTBUF, top=TOP,
+        wrapper=WRAPPER.substitute(parameters=listed), testbench=TESTBENCH, osdi=OSDI, start=f"{START:g}",
+        stop=f"{STOP:g}"))
+    log = FOLDER / f"draw_{number}.log"
+    environment = os.environ | {"PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, stdout=output, stderr=subprocess.STDOUT,
+                                env=environment)
+    errors = [line for line in log.read_text().splitlines() if line.startswith("Error")]
+    if result.returncode or errors:
+        raise MeasureError(f"{deck.name}: ngspice failed, see {log.name}")
+
+    ratio = read_scalars(FOLDER / f"draw_{number}_scalars.txt", ("r1c1_ratio",))["r1c1_ratio"]
+    f, v = read_table(FOLDER / f"draw_{number}.txt", "frequency", ("bp",), STOP, complex_values=True, start=START)
+    f0, peak_db = figures.bandpass_peak(f, v["bp"])
+    q = figures.quality_factor(f, v["bp"], f0, peak_db)
+    for path in (deck, log, FOLDER / f"draw_{number}.txt", FOLDER / f"draw_{number}_scalars.txt"):
+        path.unlink()
+    return draw | {"f0_mhz": f0 / 1e6, "f0_norm_mhz": f0 / 1e6 * ratio, "q": q}
+
+
+def summary(records, f0_window, q_window):
+    lines = [f"model record, {len(records)} draws, seed {SEED}", "",
+             "| figure | min | typ | max | outside |", "|---|---|---|---|---|"]
+    for name, bounds in (("f0_mhz", None), ("f0_norm_mhz", f0_window), ("q", q_window)):
+        values = np.array([record[name] for record in records])
+        outside = "" if bounds is None else str(int(np.count_nonzero((values < bounds[0]) | (values > bounds[1]))))
+        lines.append(f"| {name} | {values.min():.4g} | {np.median(values):.4g} | {values.max():.4g} | {outside} |")
+    lines += ["", f"bp_f0 window {f0_window[0]:g} to {f0_window[1]:g} MHz on f0_norm_mhz, "
+              f"bp_q window {q_window[0]:g} to {q_window[1]:g}; typ is the median"]
+    return "\n".join(lines) + "\n"
+
+
+def main(logs):
+    if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+        raise MeasureError(f"{OSDI.relative_to(ROOT)} is missing or older than its source, run make model")
+    for netlist in (BIAS, OUTBUF):
+        if not netlist.is_file():
+            raise MeasureError(f"{netlist.relative_to(ROOT)} is missing, run make netlists")
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    runs = corner_runs(logs, corners)
+
+    shutil.rmtree(FOLDER, ignore_errors=True)
+    FOLDER.mkdir(parents=True)
+    shutil.copy(KIT / ".spiceinit", FOLDER / ".spiceinit")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        records = list(pool.map(lambda draw: simulate(draw, runs, corners), plan(runs)))
+
+    columns = list(records[0])
+    rows = [",".join(columns)] + [",".join(f"{record[name]:.6g}" if isinstance(record[name], float)
+                                           else str(record[name]) for name in columns) for record in records]
+    (FOLDER / "record.csv").write_text("\n".join(rows) + "\n")
+    text = summary(records, window(limits, "bp_f0"), window(limits, "bp_q"))
+    (FOLDER / "summary.md").write_text(text)
+    print(text, end="")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 2:
+        print("usage: python3 -m model.record COMMAND_LOG...", file=sys.stderr)
+        sys.exit(2)
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"model record: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -75,6 +75,8 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 | `make sim BENCH=filter_ac CORNER=tt_3v3_27c` | one bench at one corner |
 | `make signoff` | `signoff run` on signoff/drucfoabiquad.toml (`CONFIG=signoff/cfoa.toml` for the drawn cell) |
 | `make plots` | redraws the layout plot |
+| `make model` | compiles model/cfoa.va into build/model/cfoa.osdi with OpenVAF |
+| `make model-record` | f0 and Q of the model filter over 300 seeded draws, outside CI |
 | `make -j4 crossings` | the shortest benches at the corner crossings, outside CI |
 | `bash .ci/run` | what CI runs |
 
@@ -82,10 +84,12 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 
 | path | contents |
 |---|---|
-| cells/cfoa, cells/bias | device list (`.cir`, with the reason for each size), the xschem schematic and symbol typed out from it by cells/schgen.py |
+| cells/cfoa, cells/bias, cells/outbuf | the xschem schematic of each leaf, drawn by hand with the reason for each size beside its device, and its symbol |
 | cells/cfoa/cfoa_layout.tcl | the Magic script that draws the CFOA leaf |
 | cells/kit_rules.py | the project's own LU.b and wide-metal spacing measurement of a GDS |
 | circuit/drucfoabiquad.spice | hand-written top level, with cfoa_wells, which joins the drawn leaf with its four isolbox instances |
+| circuit/drucfoabiquad.sym | xschem symbol of the macro, for placing it in a testbench that includes the top level |
+| model/ | the Verilog-A CFOA (cfoa.va), the model bench that fits it at each corner and compares the filter (bench.py, fit.py), and the long record (record.py) |
 | benches/ | ngspice testbenches, one for each bench in the configuration |
 | measure/ | Python measurements run after each bench (f0, Q, notch depth, settling, tone gain, HD3, PD stress) |
 | tests/ | pytest tests of the measurements, the kit-rule script and the isolbox sizes, with planted faults under tests/faults |
