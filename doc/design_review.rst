@@ -289,20 +289,21 @@ one level up.
        list but not in the committed schematic, so the filter figures were
        simulated without them. With them the notch moves by 1% of f0 at tt.
      - high
-     - Schematic typed out again and the lead re-centred (cf_w 20 um). CI
-       types out every schematic and fails on a difference.
-     - .ci/run, schematic check. The figures of C1 include the capacitors.
-       Fixed.
+     - Schematic typed out again and the lead re-centred (cf_w 20 um). The
+       schematics are now drawn in xschem and are their own source, so no
+       device list can drift from them.
+     - .ci/run netlists the drawn schematics. The figures of C1 include the
+       capacitors. Fixed.
    * - P2
      - 5 pF in parallel with 10 kOhm on every output: the notch sits -3.4 /
        -2.6 / -4.2% from the band-pass peak and is only 21.9 / 23.4 /
        20.5 dB deep, and HP peaks by 6.5 dB at ff, 2.8 dB of it from the lead
        capacitors on X1.
      - high
-     - Open. Series rppd on each output pin, outside the summers' feedback,
-       are not built yet.
-     - Short filter_ac runs with 5 pF loads. Listed in signoff/pending as
-       output_load_5pf.
+     - Fixed by the output buffers (C6 below). A series rppd alone damped
+       the peaking but left the lag.
+     - filter_ac 5 pF pass, rows bp_f0_5pf, bp_q_5pf, notch_depth_5pf,
+       notch_at_f0_5pf and hp_peaking_5pf.
    * - P3
      - With the summer's lag cancelled, the notch at VREF 50 Ohm is 37.1 /
        40.2 / 34.2 dB against 54.5 dB at tt before. The R1 and C1 return
@@ -322,3 +323,89 @@ one level up.
        bias.
      - cfoa_dc: YSH at 1.53 / 1.53 / 1.50 of YS (tt / ss / ff) and 1.50 at
        fs. filter_dc: LP +13 / +41 / -20 mV, +61 mV at fs. Met.
+
+Review of the output buffers
+----------------------------
+
+A series rppd of about 260 Ohm on each output, the fix that the plan named
+for C6, was built first and measured with the filter_ac testbench at 5 pF.
+It cut the HP peaking at ff from 5.5 to 1.65 dB, but the notch stayed at
+22.0 / 25.0 / 23.5 dB (ff / ss / tt) and 3.2% below the band-pass peak at ff,
+because Rw times the load still lags BP and LP inside the loop at 5 MHz. Each
+pin is now driven by its own buffer (outbuf), a quarter-scale copy of the
+CFOA's Z to W diamond, driven from that CFOA's Z node and followed by the
+260 Ohm rppd. That change was reviewed with short simulations of a copy of
+the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 22 37
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - C6
+     - 5 pF in parallel with 10 kOhm on every output: the gain-2 CFOA peaks
+       by 3.0 dB at ss and 4.95 dB at ff, and the filter's notch falls to
+       24.8 dB at tt and 23.0 dB at ff.
+     - medium
+     - Output buffers from the Z nodes, outside every loop, with the 260 Ohm
+       rppd after each. R1 re-centred (r1_l 24.9 um), cf_w 16 um.
+     - filter_ac 5 pF pass in signoff run, rows bp_f0_5pf, bp_q_5pf,
+       notch_depth_5pf, notch_at_f0_5pf and hp_peaking_5pf at every corner.
+   * - C7
+     - With PD high and a 0.3 V 2 MHz sine on IN at ff, LP followed IN at
+       -9.2 dB, because every output stayed on the summing network.
+     - low
+     - The buffers' output devices are held off in PD, so each pin floats
+       behind its rppd.
+     - pd_outputs bench: rows pd_feedthrough_lp/bp/hp/br (at most -60 dB)
+       and pd_output_impedance_lp/hp (at least 100 kOhm at 2 MHz).
+   * - B1
+     - The buffer existed only as a netlist under build/, so a clean clone
+       had no outbuf and every testbench of the top level failed.
+     - high
+     - Drawn in xschem as cells/outbuf and added to the Makefile's cells.
+     - .ci/run on a clean clone builds it.
+   * - B2
+     - crossings/crossings.toml listed only cfoa and bias, so every crossing
+       run of the top level stopped on the unknown outbuf.
+     - medium
+     - outbuf added to that configuration's cells.
+     - ``make crossings`` was not run again after the change.
+   * - B3
+     - The notch_at_f0 rows lost margin. At tt with 1 pF the offset went from
+       +0.23% to -1.13%. Over 12 samples at ff with VREF at 0 Ohm the worst
+       was -1.88% (mean -1.52%, sigma 0.18%). The buffer's 1.46 kOhm output
+       resistance with 5 pF forms a pole near 22 MHz, which pulls the BP
+       pin's peak down, and cf_w centres the notch between the 1 pF and
+       5 pF cases.
+     - medium
+     - None yet. A lower output resistance would let the notch be centred
+       on 1 pF, but it raises the LP gain into 10 kOhm (below).
+     - notch_at_f0 rows over 30 samples at tt in signoff run. The ff
+       mismatch case is not a row.
+   * - B4
+     - HP bandwidth into a capacitive load: at ff with 5 pF and 10 kOhm the
+       HP pin is -0.8 dB at 15 MHz and -5.2 dB at 40 MHz. With 20 pF it is
+       -10 dB at 20 MHz.
+     - low
+     - None. The datasheet states the maximum load of 5 pF.
+     - No row.
+   * - B5
+     - The gain from each internal W node to its pin differs by output,
+       because the internal W followers see different loads (two 4 kOhm
+       summing resistors for LP and HP, one for BP and BR). At ff into
+       10 kOhm and 1 pF: LP +0.13 dB, BR -0.59 dB, BP peak -0.51 dB. With
+       the 10 kOhm load removed the pins rise by about 1.2 dB.
+     - low
+     - None. The datasheet gives the gains into 10 kOhm.
+     - main_passband rows (LP at 1 MHz) in signoff run.
+   * - B6
+     - filter_ac took 57 s against 50 s at tt and wake 443 s against 304 s
+       at ss, both with two jobs on the machine.
+     - low
+     - None.
+     - CI time of .ci/run.

@@ -2,7 +2,7 @@
 
 drucfoabiquad is a power-gated, continuous-time universal biquad macro for IHP SG13G2. Four CMOS current-feedback op-amps (CFOAs) form a loop of two integrators and two summers and give low-pass (LP), band-pass (BP), high-pass (HP) and notch (BR) outputs at once, at a 5.0 MHz pole frequency with Q of 0.707. A constant-gm bias feeds the CFOAs, and the PD pin turns the whole macro off between bursts. Every device is sg13_hv MOS, rppd or cap_cmim, for 3.0 to 3.6 V and -40 to 85 C.
 
-The design absorbs its parasitics instead of fighting them. Each integrator's time constant contains the CFOA's X resistance, the capacitance on its Z node and the loaded gain of its W follower, so the drawn R1, R2, C1 and C2 sit below their nominal values and f0 is centred on the loaded loop. The bias is a beta multiplier on rppd, the same material as R1 and R2, and every follower sits in its own well with its bulk on its source, free of body effect. Rx and the W output resistance therefore track R1 over process and temperature (Rx/R1 stays within 0.107 to 0.114 over the three corners), and f0 follows R1C1. Two replicas of the CFOA input diamond in the bias cell give the summers' Y inputs taps at REF - 3/2 Vos and REF - 4/3 Vos, which null the systematic offset at LP and BR. Lead capacitors across the HP summer's BP and LP resistors cancel its lag, so the notch falls on the band-pass peak.
+The design absorbs its parasitics instead of fighting them. Each integrator's time constant contains the CFOA's X resistance, the capacitance on its Z node and the loaded gain of its W follower, so the drawn R1, R2, C1 and C2 sit below their nominal values and f0 is centred on the loaded loop. The bias is a beta multiplier on rppd, the same material as R1 and R2, and every follower sits in its own well with its bulk on its source, free of body effect. Rx and the W output resistance therefore track R1 over process and temperature (Rx/R1 stays within 0.102 to 0.109 over the three corners), and f0 follows R1C1. Two replicas of the CFOA input diamond in the bias cell give the summers' Y inputs taps at REF - 3/2 Vos and REF - 4/3 Vos, which null the systematic offset at LP and BR. Lead capacitors across the HP summer's BP and LP resistors cancel most of its lag. The loop nodes drive no pin: each output has its own buffer, a quarter-scale copy of the CFOA's Z to W follower fed from that CFOA's Z node, so a load of up to 5 pF in parallel with 10 kOhm moves neither f0 nor the notch, and in PD the pins float.
 
 ## Block diagram
 
@@ -21,52 +21,54 @@ The design absorbs its parasitics instead of fighting them. Each integrator's ti
                 +-- r||Cf ----- LP <------------------------------------------------------+
 
                             CFOA4 notch summer: Y = YSN, X <- r from HP, r from LP, r from BR, W = BR
+
+   Z of CFOA1..4 --> outbuf (quarter-scale Z-W follower) --/\/\ 260 Ohm--> pins HP, BP, LP, BR
 ```
 
-Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode mirrors that copy both X device currents to Z) followed by an identical diamond from Z to W. Rl is the passive phase lead, an rppd of about 130 Ohm in series with C1 and C2, and Cf a 0.6 pF cap_cmim. All seven summing resistors r are 4 kOhm, R2 is two R1 in series, and C1 equals C2. One CFOA with its PD switches is drawn in Magic and its extracted netlist fills the four slots.
+Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode mirrors that copy both X device currents to Z) followed by an identical diamond from Z to W. Rl is the passive phase lead, an rppd of about 130 Ohm in series with C1 and C2, and Cf a 0.4 pF cap_cmim. All seven summing resistors r are 4 kOhm, R2 is two R1 in series, and C1 equals C2. One CFOA with its PD switches is drawn in Magic and its extracted netlist fills the four slots.
 
 ![Layout of the CFOA leaf, 101 x 82 um](doc/plots/cfoa_layout.png)
 
 ## Results
 
-The figures below come from `signoff run signoff/drucfoabiquad.toml`, from the bench named in the table, with the extracted CFOA (drawn by cells/cfoa/cfoa_layout.tcl, extracted by signoff) in all four slots and the bias cell as schematic with estimated wire loads. cfoa_cell_bw comes from `signoff run signoff/cfoa.toml`, the drawn cell alone. No figure comes from a model yet. Corners: tt at 3.3 V and 27 C; ss at 3.0 V and -40 C with rppd and cap_cmim at their high corner; ff at 3.6 V and 85 C with both at their low corner.
+The figures below come from `signoff run signoff/drucfoabiquad.toml`, from the bench named in the table, with the extracted CFOA (drawn by cells/cfoa/cfoa_layout.tcl, extracted by signoff) in all four slots and the bias cell and output buffers as schematics with estimated wire loads. cfoa_cell_bw comes from `signoff run signoff/cfoa.toml`, the drawn cell alone. model_agreement compares the Verilog-A model with the extracted CFOA, and no other figure comes from the model. Corners: tt at 3.3 V and 27 C; ss at 3.0 V and -40 C with rppd and cap_cmim at their high corner; ff at 3.6 V and 85 C with both at their low corner.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| bp_f0, f0 times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 MHz | 4.987 | 4.980 | 5.020 | filter_ac |
-| bp_q | 0.62 to 0.85 | 0.701 | 0.702 | 0.701 | filter_ac |
-| notch_depth, 30 mismatch samples at tt | at least 26 dB | 36.2 (worst sample) | | | filter_ac |
+| bp_f0, f0 times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 MHz | 4.993 | 4.999 | 5.008 | filter_ac |
+| bp_q | 0.62 to 0.85 | 0.699 | 0.699 | 0.700 | filter_ac |
+| notch_depth, 30 mismatch samples at tt | at least 26 dB | 43.5 (worst sample) | | | filter_ac |
 | cfoa_bw, gain 2, Rf 4 kOhm | at least 60 MHz | 178.0 | 142.6 | 222.6 | cfoa_gain2 |
 | cfoa_peaking | at most 2 dB | 0.0 | 0.0 | 0.0 | cfoa_gain2 |
-| cfoa_cell_bw, the drawn cell alone | at least 60 MHz | 177.9 | 142.5 | 222.6 | cfoa_cell_gain2 |
-| wake_settle, IN at VREF + 200 mV | at most 1 us | 0.323 | 0.472 | 0.268 | wake |
-| pd_current | at most 1 uA | 0.0008 | 0.0004 | 0.0068 | supply |
-| active_current (tt only) | at most 4 mA | 2.82 | 2.02 | 3.93 | supply |
-| main_stopband_typical, LP at 25 MHz (tt only) | at most -26 dB | -35.4 | -42.8 | -29.2 | tran |
-| main_passband_corners, LP at 1 MHz | -0.5 to 0.5 dB | -0.07 | -0.07 | -0.06 | tran |
+| cfoa_cell_bw, the drawn cell alone | at least 60 MHz | 178.0 | 142.6 | 222.6 | cfoa_cell_gain2 |
+| wake_settle, IN at VREF + 200 mV | at most 1 us | 0.326 | 0.465 | 0.271 | wake |
+| pd_current | at most 1 uA | 0.0010 | 0.0006 | 0.0076 | supply |
+| active_current (tt only) | at most 4 mA | 3.06 | 2.20 | 4.26 | supply |
+| main_stopband_typical, LP at 25 MHz (tt only) | at most -26 dB | -33.6 | -38.9 | -28.3 | tran |
+| main_passband_corners, LP at 1 MHz | -0.5 to 0.5 dB | +0.02 | -0.09 | +0.11 | tran |
 | bias_startup, 10 us ramp over forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup |
-| lp_hd3, 0.6 Vpp at 500 kHz (stretch, tt only) | at most -55 dBc | -80.9 | | | hd3 |
-| model_agreement | at most 0.5 dB | not built | | | |
+| lp_hd3, 0.6 Vpp at 500 kHz (stretch, tt only) | at most -55 dBc | -79.3 | | | hd3 |
+| model_agreement, LP of the Verilog-A model against the extracted CFOA | at most 0.5 dB | 0.068 | 0.087 | 0.055 | model |
 
 The drawn CFOA passes DRC with zero errors and matches its schematic in LVS (`signoff run signoff/cfoa.toml`, which ends in SIGNOFF PASS). The project's own latch-up and wide-metal measurement, cells/kit_rules.py, gives a worst LU.b distance of 11.5 um against 20 um and no spacing violation on build/gds/cfoa.gds.
 
 ![Magnitude of the four outputs at the three corners, extracted CFOA](doc/plots/filter_response.png)
 
-The response plot is drawn by doc/plots/plot_response.py (which needs matplotlib) from the filter_ac runs of the same `signoff run`. The layout plot is drawn by doc/plots/plot_layout.py (`make plots`). The row limits are the specification's. Figures at ss and ff for rows judged at tt only are printed for information. The project's own rows (notch frequency, X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm) are listed in the datasheet. Rows still unmet and parts not yet built stand in `signoff/pending`, which CI prints.
+The response plot is drawn by doc/plots/plot_response.py (which needs matplotlib) from the filter_ac runs of the same `signoff run`. The layout plot is drawn by doc/plots/plot_layout.py (`make plots`). The row limits are the specification's. Figures at ss and ff for rows judged at tt only are printed for information. The project's own rows (notch frequency, X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm, the filter with 5 pF on every output, the outputs in PD and the model's parameters) are listed in the datasheet. Rows still unmet and parts not yet built stand in `signoff/pending`, which CI prints.
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | IN | input | signal around VREF |
-| LP, BP, HP, BR | output | each drives 1 pF in parallel with 10 kOhm; in PD the W stage is off, but the pin stays on the 4 kOhm summing network |
+| LP, BP, HP, BR | output | each drives up to 5 pF in parallel with 10 kOhm through its own buffer; floats in PD (about 950 kOhm at 2 MHz, feedthrough from IN below -117 dB) |
 | VREF | input | mid-rail reference, VDD/2, source impedance at most 50 Ohm |
 | PD | input | high turns every current off |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 ## Tools and use
 
-The project needs `signoff`, the project's sign-off command, which judges every row at every corner. Only a last line of `SIGNOFF PASS` from it is signed off. It also needs ngspice, xschem, Magic, make, and Python 3 with numpy, scipy, pytest and the klayout module (matplotlib only for the response plot). The IHP kit is taken from `$PDK_ROOT/ihp-sg13g2`.
+The project needs `signoff`, the project's sign-off command, which judges every row at every corner. Only a last line of `SIGNOFF PASS` from it is signed off. It also needs ngspice, xschem, Magic, OpenVAF, make, and Python 3 with numpy, scipy, pytest and the klayout module (matplotlib only for the response plot). The IHP kit is taken from `$PDK_ROOT/ihp-sg13g2`.
 
 | command | what it does |
 |---|---|
