@@ -177,10 +177,11 @@ def environment():
     return folder, header, netlist
 
 
-def start(folder, name, text):
+def start(folder, name, text, env=None):
     (folder / f"{name}.sp").write_text(text)
     log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                               env=env)
     return name, process, log
 
 

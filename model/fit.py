@@ -65,9 +65,7 @@ def shunt_rc(f, admittance, f_min, f_max, what, tolerance=2e-3):
 
 def largest_difference_db(f, first, second, f_min, f_max):
     """Largest magnitude difference in dB between two responses over the band, and where it lies."""
-    inside = (f >= f_min) & (f <= f_max)
-    if np.count_nonzero(inside) < 5:
-        raise FitError(f"fewer than 5 points between {f_min:g} and {f_max:g} Hz")
-    difference = np.abs(20 * np.log10(np.abs(first[inside]) / np.abs(second[inside])))
+    f, ratio = _band(f, first / second, f_min, f_max, "magnitude difference")
+    difference = np.abs(20 * np.log10(np.abs(ratio)))
     worst = int(np.argmax(difference))
-    return float(difference[worst]), float(f[inside][worst])
+    return float(difference[worst]), float(f[worst])

@@ -1,7 +1,6 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ import numpy as np
 
 from measure import figures
 from measure.reader import MeasureError, read_scalars, read_table
-from model.bench import OSDI, ROOT, SOURCE, TESTBENCH, TOP, WRAPPER, parameters_from_figures
+from model.bench import OSDI, ROOT, SOURCE, TESTBENCH, TOP, WRAPPER, finish, parameters_from_figures, start
 
 LIMITS = ROOT / "signoff" / "drucfoabiquad.limits.toml"
 BIAS = ROOT / "build" / "xschem" / "bias.spice"
@@ -130,27 +129,20 @@ def simulate(draw, runs, corners):
     parameters = runs[draw["corner"]] | {"rx": draw["rx"], "cz": draw["cz"]}
     listed = " ".join(f"{name}={value:.6e}" for name, value in parameters.items())
     number = draw["draw"]
-    deck = FOLDER / f"draw_{number}.sp"
-    deck.write_text(DECK.substitute(
+    text = DECK.substitute(
         draw=number, kit=KIT, process=corner["process"], rsh=f"{draw['rsh']:.4f}", carea=f"{draw['carea']:.5e}",
         temp=corner["temp"], vdd=corner["vdd"], vref=corner["params"]["vref"], bias=BIAS, outbuf=OUTBUF, top=TOP,
         wrapper=WRAPPER.substitute(parameters=listed), testbench=TESTBENCH, osdi=OSDI, start=f"{START:g}",
-        stop=f"{STOP:g}"))
-    log = FOLDER / f"draw_{number}.log"
+        stop=f"{STOP:g}")
     environment = os.environ | {"PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=FOLDER, stdout=output, stderr=subprocess.STDOUT,
-                                env=environment)
-    errors = [line for line in log.read_text().splitlines() if line.startswith("Error")]
-    if result.returncode or errors:
-        raise MeasureError(f"{deck.name}: ngspice failed, see {log.name}")
+    finish(FOLDER, start(FOLDER, f"draw_{number}", text, environment))
 
     ratio = read_scalars(FOLDER / f"draw_{number}_scalars.txt", ("r1c1_ratio",))["r1c1_ratio"]
     f, v = read_table(FOLDER / f"draw_{number}.txt", "frequency", ("bp",), STOP, complex_values=True, start=START)
     f0, peak_db = figures.bandpass_peak(f, v["bp"])
     q = figures.quality_factor(f, v["bp"], f0, peak_db)
-    for path in (deck, log, FOLDER / f"draw_{number}.txt", FOLDER / f"draw_{number}_scalars.txt"):
-        path.unlink()
+    for suffix in (".sp", ".log", ".txt", "_scalars.txt"):
+        (FOLDER / f"draw_{number}{suffix}").unlink()
     return draw | {"f0_mhz": f0 / 1e6, "f0_norm_mhz": f0 / 1e6 * ratio, "q": q}
 
 
