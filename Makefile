@@ -5,6 +5,8 @@ CELLS := cfoa bias outbuf
 CONFIG ?= signoff/drucfoabiquad.toml
 BENCH ?= filter_ac
 CORNER ?= tt_3v3_27c
+# run folders that the plots and tables read: those of the last signoff run on both configurations
+RUN ?= build/signoff
 
 NETLISTS := $(foreach cell,$(CELLS),build/xschem/$(cell).spice)
 
@@ -15,7 +17,8 @@ help:
 	@echo "make layout     draw the cfoa leaf into build/gds/cfoa.gds"
 	@echo "make model      compile the Verilog-A cfoa into build/model/cfoa.osdi"
 	@echo "make model-record  f0 and Q of the model over 300 seeded draws, outside CI"
-	@echo "make plots      redraw doc/plots/cfoa_layout.png from the layout"
+	@echo "make plots      redraw the layout plot, and the curves from the run folders under RUN=$(RUN)"
+	@echo "make tables     rewrite doc/characteristics.rst and the README's results table from RUN and build/crossings"
 	@echo "make test       measurement tests (pytest)"
 	@echo "make sim        one bench at one corner: BENCH=$(BENCH) CORNER=$(CORNER)"
 	@echo "make signoff    signoff run on $(CONFIG)"
@@ -70,9 +73,16 @@ MODEL_LOGS ?= $(wildcard build/signoff/drucfoabiquad/spec/model/*/command.log)
 model-record: model
 	$(PYTHON) -m model.record $(MODEL_LOGS)
 
-.PHONY: plots
+.PHONY: plots tables
 plots: layout
 	$(PYTHON) doc/plots/plot_layout.py
+	$(PYTHON) doc/plots/plot_response.py $(RUN)/drucfoabiquad/spec/filter_ac
+	$(PYTHON) doc/plots/plot_cfoa_gain2.py $(RUN)/drucfoabiquad/spec/cfoa_gain2
+	$(PYTHON) doc/plots/plot_wake.py $(RUN)/drucfoabiquad/spec/wake
+
+# needs the signoff runs of both configurations under RUN and a complete make crossings
+tables:
+	$(PYTHON) doc/tables/characteristics.py --run $(RUN) --crossings build/crossings
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -11,7 +11,35 @@ switches is drawn in Magic (101 um by 82 um) and its extracted netlist fills
 the four slots. Each table below names the run it comes from and whether the
 CFOA in it is extracted or schematic. The bias cell and the output buffers
 are schematics with estimated wire loads in every run. The figures of the
-Model section come from the Verilog-A model, and no other figure does.
+Model section and the model row of the characteristics table come from the
+Verilog-A model, and no other figure does.
+
+Block diagram
+-------------
+
+::
+
+                          +-----------------------------------------------+
+       PD  -------------->| bias: constant-gm core on rppd, start-up,     |--> IBP1..4, IBN1..4
+       VREF ------------->| PD switches, two offset replicas of the Y-X   |--> YSH (REF - 3/2 Vos)
+                          | stage and a tap ladder                        |--> YSN (REF - 4/3 Vos)
+                          +-----------------------------------------------+
+
+                r               CFOA1 HP summer        CFOA2 integrator 1         CFOA3 integrator 2
+       IN ---/\/\---+------ X                W ---+---> Y        W ---+-------> Y        W ---+---> LP
+                    |  YSH - Y   Z (open)         |     X -R1- VREF   |         X -R2- VREF   |
+                    +-- r --------- HP -----------+     Z -C1+Rl- VREF+---> BP  Z -C2+Rl- VREF|
+                    +-- r||Cf ----- BP                                                        |
+                    +-- r||Cf ----- LP <------------------------------------------------------+
+
+                                CFOA4 notch summer: Y = YSN, X <- r from HP, r from LP, r from BR, W = BR
+
+       Z of CFOA1..4 --> outbuf (quarter-scale Z-W follower) --/\/\ 260 Ohm--> pins HP, BP, LP, BR
+
+Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode
+mirrors that copy both X device currents to Z) followed by an identical
+diamond from Z to W. Rl is the passive phase lead and Cf a 0.4 pF cap_cmim.
+All seven summing resistors r are 4 kOhm.
 
 Transfer functions
 ------------------
@@ -70,15 +98,25 @@ Pins
      - supply
      - 3.0 to 3.6 V, -40 to 85 C
 
-Operating conditions
---------------------
+Application notes
+-----------------
+
+VREF source
+~~~~~~~~~~~
 
 The outputs are referred to VREF, but the VREF pin is not a common-mode node.
 R1, R2, C1 and C2 return their signal currents into it, so its source
 impedance enters the filter. At 50 Ohm f0 is about 0.4% higher than at
 0 Ohm. Over the three corners the notch seen against the external mid-rail
 source is 43.1 dB or deeper with 50 Ohm and 35.7 dB or deeper with 0 Ohm.
-The source impedance must not exceed 50 Ohm.
+The source impedance must not exceed 50 Ohm. VREF must be able to sink and
+source the signal currents of R1, R2, C1 and C2 (tens of uA at the peak of
+a 100 mV signal) at a low impedance across the filter's band, so a resistive
+divider alone is not a VREF source. The benches drive VREF from an ideal
+source through 50 Ohm, and with 0 Ohm in the rows marked VREF at 0 Ohm.
+
+Output load
+~~~~~~~~~~~
 
 The external load is outside the loop, so it moves neither f0 nor the notch
 by its resistance. The gain into the load is set by the buffer's output
@@ -89,201 +127,73 @@ internal followers see a lighter load, and about 1.2 dB higher with the
 capacitance forms a pole with the output resistance (about 22 MHz at 5 pF),
 which pulls the BP peak down by about 2% at 5 pF and limits HP above
 15 MHz, so the notch sits about 1% below the BP peak at 1 pF and about 1%
-above it at 5 pF.
+above it at 5 pF. Loads beyond 5 pF were not simulated with the buffers in
+place, and the macro is not rated for them.
+
+PD and wake
+~~~~~~~~~~~
+
+PD is a CMOS input at VDD level and must not float. With PD high the macro
+draws at most 7.6 nA at ff with IN at VREF (10.3 nA with IN at VSS), and the
+four pins float: each shows about 950 kOhm at 2 MHz, and a 0.3 V sine on IN
+reaches no pin above -117 dB. A following stage that must hold a level in
+PD needs its own bias. After PD falls, the bias restarts and LP is within
+1% of its final value 0.33 us later at tt, 0.47 us at ss and at most
+0.41 us over the crossings; allow 0.5 us before using the outputs. From a
+VDD ramp with PD low the bias starts by itself (supply current equal to that
+of a forced start at every corner and crossing). IN may sit anywhere between
+the rails in PD.
+
+Offset
+~~~~~~
+
+The outputs carry a DC offset against VREF. Its systematic part is within
+-27.1 to +36.2 mV at LP and within +-44.4 mV at BP and HP over the three
+corners, and within -44.8 to +61.3 mV at LP and +-114 mV at BP and HP over
+the crossings (DC offsets below). Over 30 mismatch samples at tt the LP
+offset has 52.6 mV one sigma and spans -76.9 to +118.8 mV, 3 samples outside
+the project's budget of 80 mV. A DC-coupled stage after the filter must
+take the LP offset's spread, about 160 mV three sigma from mismatch around a
+systematic part of up to 61 mV, and more at BP and HP. Where that is too
+much, a coupling capacitor or an offset trim downstream is needed; the macro
+itself has no trim.
 
 Characteristics
 ---------------
 
-``signoff run signoff/drucfoabiquad.toml`` with the extracted CFOA in all
-four slots, at tt (3.3 V, 27 C), ss (3.0 V, -40 C, passives at their high
-corner) and ff (3.6 V, 85 C, passives at their low corner). f0_norm is the
-band-pass peak frequency times the corner's R1C1 over that at tt, measured by
-replicas in the testbench. The CFOA cell row comes from ``signoff run
-signoff/cfoa.toml``, the drawn cell alone.
+Typ is the figure at tt (3.3 V, 27 C). Min and max are taken over the three
+corners of ``signoff run signoff/drucfoabiquad.toml``: tt, ss (3.0 V, -40 C,
+rppd and cap_cmim at their high corner) and ff (3.6 V, 85 C, both at their
+low corner); over the 30 fixed-seed mismatch samples at tt where the bench
+has them (filter_ac and filter_dc); and over the nine corner crossings of
+``make -j4 crossings`` where that target runs the bench (cfoa_dc, startup,
+wake, filter_ac and filter_dc). The over column names which of these a row
+holds. signoff judges the limits at the three corners and, for the rows that
+have them, over the samples; the crossings run outside CI and are described
+below. A limit marked (tt) is judged at tt only, and its min and max take in
+ss and ff for information. Every other min or max outside its limit is named
+in the pending list: the LP offset over the samples, the CFOA's Y to X
+offset and the NMOS X device margin at one crossing.
 
-.. list-table::
-   :header-rows: 1
+The source column says which CFOA the bench holds. "extracted CFOA" is the
+drawn CFOA's extracted netlist in all four slots, with the bias cell and the
+output buffers as schematics with estimated wire loads. "schematic CFOA" is
+the cfoa_dc testbench, which probes devices by name. "drawn CFOA cell,
+extracted" is ``signoff run signoff/cfoa.toml``, the cell alone. "model
+against extracted CFOA" is the model bench described under Model.
+f0_norm is the band-pass peak frequency times the corner's R1C1 over that at
+tt, measured by replicas in the testbench. The table is written by
+doc/tables/characteristics.py from the run folders of the CI run and of
+``make crossings`` named under Corner crossings.
 
-   * - figure
-     - limit
-     - tt
-     - ss
-     - ff
-     - bench
-   * - f0_norm
-     - 4.7 to 5.3 MHz
-     - 4.993
-     - 4.999
-     - 5.008
-     - filter_ac
-   * - f0 without normalisation
-     - 
-     - 4.993
-     - 4.174
-     - 6.110
-     - filter_ac
-   * - Q
-     - 0.62 to 0.85
-     - 0.699
-     - 0.699
-     - 0.700
-     - filter_ac
-   * - BP peak gain into 10 kOhm
-     - 
-     - -0.49 dB
-     - -0.61 dB
-     - -0.35 dB
-     - filter_ac
-   * - notch depth, nominal
-     - at least 26 dB
-     - 46.7
-     - 43.1
-     - 59.1
-     - filter_ac
-   * - notch depth, 30 mismatch samples at tt
-     - at least 26 dB
-     - 43.5 (worst)
-     - 
-     - 
-     - filter_ac
-   * - notch against the BP peak frequency
-     - -2 to +2%
-     - -1.13%
-     - -0.94%
-     - -1.42%
-     - filter_ac
-   * - the same, 30 mismatch samples at tt
-     - -2 to +2%
-     - -1.46 to -0.79%
-     - 
-     - 
-     - filter_ac
-   * - the same with VREF at 0 Ohm
-     - -2 to +2%
-     - -1.29%
-     - -1.08%
-     - -1.54%
-     - filter_ac
-   * - f0_norm without output loads
-     - 4.7 to 5.3 MHz
-     - 4.991
-     - 4.998
-     - 5.007
-     - filter_ac
-   * - f0_norm with VREF at 0 Ohm
-     - 4.7 to 5.3 MHz
-     - 4.974
-     - 4.980
-     - 4.983
-     - filter_ac
-   * - notch depth with VREF at 0 Ohm
-     - at least 26 dB
-     - 36.5
-     - 35.7
-     - 37.5
-     - filter_ac
-   * - f0_norm, 5 pF and 10 kOhm on every output
-     - 4.7 to 5.3 MHz
-     - 4.886
-     - 4.915
-     - 4.873
-     - filter_ac
-   * - Q, 5 pF
-     - 0.62 to 0.85
-     - 0.736
-     - 0.729
-     - 0.745
-     - filter_ac
-   * - notch depth, 5 pF
-     - at least 26 dB
-     - 46.9
-     - 43.3
-     - 59.3
-     - filter_ac
-   * - notch against the BP peak, 5 pF
-     - -2 to +2%
-     - +1.04%
-     - +0.75%
-     - +1.32%
-     - filter_ac
-   * - HP gain above the input, 5 pF
-     - at most 2 dB
-     - -0.52 dB
-     - -0.51 dB
-     - -0.51 dB
-     - filter_ac
-   * - LP gain at 1 MHz
-     - -0.5 to +0.5 dB
-     - +0.02 dB
-     - -0.09 dB
-     - +0.11 dB
-     - tran
-   * - LP gain at 25 MHz
-     - at most -26 dB (tt)
-     - -33.6 dB
-     - -38.9 dB
-     - -28.3 dB
-     - tran
-   * - LP HD3, 0.6 Vpp at 500 kHz
-     - at most -55 dBc (stretch, tt)
-     - -79.3 dBc
-     - 
-     - 
-     - hd3
-   * - CFOA bandwidth, gain 2, Rf 4 kOhm
-     - at least 60 MHz
-     - 178.0
-     - 142.6
-     - 222.6
-     - cfoa_gain2
-   * - CFOA peaking at gain 2
-     - at most 2 dB
-     - 0.0
-     - 0.0
-     - 0.0
-     - cfoa_gain2
-   * - drawn CFOA cell alone, bandwidth at gain 2
-     - at least 60 MHz
-     - 178.0
-     - 142.6
-     - 222.6
-     - cfoa_cell_gain2
-   * - wake, 1% of the LP step
-     - at most 1 us
-     - 0.326 us
-     - 0.465 us
-     - 0.271 us
-     - wake
-   * - active supply current
-     - at most 4 mA (tt)
-     - 3.06 mA
-     - 2.20 mA
-     - 4.26 mA
-     - supply
-   * - PD supply current, IN at VREF
-     - at most 1 uA
-     - 0.98 nA
-     - 0.59 nA
-     - 7.6 nA
-     - supply
-   * - PD supply current, IN at VSS or VDD
-     - 
-     - 0.94 nA
-     - 0.65 nA
-     - 10.3 nA
-     - supply
-   * - supply current after a 10 us ramp over forced start
-     - 0.98 to 1.02
-     - 1.000
-     - 1.000
-     - 1.000
-     - startup
-   * - LP difference, model against transistors, 100 kHz to 10 MHz
-     - at most 0.5 dB
-     - 0.068 dB
-     - 0.087 dB
-     - 0.055 dB
-     - model
+.. include:: characteristics.rst
+
+.. figure:: plots/filter_response.png
+   :width: 100%
+
+   The four outputs at tt, ss and ff into 1 pF and 10 kOhm (filter_ac,
+   extracted CFOA), drawn by doc/plots/plot_response.py from the run folders
+   of the CI run.
 
 Above about 40 MHz the LP output stops falling and rests near -35 dB, where
 signal passes through the CFOAs' own capacitances.
@@ -326,6 +236,14 @@ This testbench probes devices by name, so its CFOA is the schematic.
      - +45.2 mV
      - -34.5 mV
 
+.. figure:: plots/cfoa_gain2.png
+   :width: 100%
+
+   One CFOA at a non-inverting gain of 2 with 4 kOhm rppd feedback and gain
+   resistors, into 1 pF and 10 kOhm, at tt, ss and ff (cfoa_gain2, extracted
+   CFOA), drawn by doc/plots/plot_cfoa_gain2.py. The low-frequency gain is
+   1.93 rather than 2 because Rx adds to the gain resistor.
+
 The offset moves with temperature by about -0.7 mV/K, and between device
 types in a skewed lot (+110 mV at fs, 3.0 V, -40 C). Over 30 mismatch samples
 at tt its one sigma is 3.1 mV from Y to X and 4.6 mV from Z to W. The taps
@@ -339,6 +257,12 @@ The drawn leaf holds no isolbox, because signoff's LVS cannot read it. Its
 isolated p-wells (B, X, BW, W) are pins, and the top level joins them to
 isolbox instances of the drawn nBuLay sizes (5.88 by 7.74 um for B and BW,
 10.86 by 7.74 um for X and W).
+
+.. figure:: plots/cfoa_layout.png
+   :width: 70%
+
+   The drawn CFOA leaf, 101 by 82 um, drawn by doc/plots/plot_layout.py from
+   build/gds/cfoa.gds.
 
 DC offsets
 ----------
@@ -404,8 +328,7 @@ at ff with IN at VREF (supply, same run).
      - 970 kOhm
      - 953 kOhm
 
-These come from ``signoff sim signoff/drucfoabiquad.toml pd_outputs`` at
-each corner. The testbench starts active and raises PD at 0.5 us, because
+These come from the pd_outputs testbench in the same run, at each corner. The testbench starts active and raises PD at 0.5 us, because
 the operating point with PD high is undefined up to leakage.
 
 No device shorter than 0.6 um (NMOS) or 0.5 um (PMOS) sees more than 3.3 V on
@@ -419,6 +342,15 @@ schematic), and 24 in the bias cell: the output cascodes (XMSNKC1 to 4, XMSRCC1 
 devices XMP1 and XMN2, the cascode-bias devices XMNCS and XMPCS, the
 start-up devices XMSDET, XMSPRE and XMSUP1 to 4, and its PD switches and
 inverter. None of them is stacked yet.
+
+.. figure:: plots/wake.png
+   :width: 90%
+
+   LP after PD falls with 200 mV DC held on IN, at tt, ss and ff (wake,
+   extracted CFOA), drawn by doc/plots/plot_wake.py from the run folders of
+   the CI run. The dashed lines are each corner's settled LP from the same
+   bench's second run with PD held low. LP is within 1% of its step after
+   0.33 us at tt and 0.47 us at ss.
 
 Model
 -----
@@ -517,19 +449,23 @@ Corner crossings
 with the extracted CFOA at ss and ff at 3.0 V and 85 C, ff at 3.0 V and
 -40 C, ss at 3.0 V and -40 C with low passives, ff at 3.6 V and 85 C with
 high passives, and sf and fs at 3.0 V, -40 C and at 3.6 V, 85 C. Every
-crossing starts up and wakes within 0.41 us. f0_norm stays between 4.88 and
-5.05 MHz (5.04 to 5.18 MHz without the output loads), Q between 0.700 and
-0.703, the notch at 34.8 dB or deeper and within -0.23 to +0.43% of the
-band-pass peak (-0.58 to +0.17% with VREF at 0 Ohm). The LP offset stays
-within -35 to +61 mV.
+crossing starts up and wakes within 0.41 us. f0_norm stays between 4.905 and
+5.036 MHz (4.903 to 5.034 MHz without the output loads, 4.801 to 4.946 MHz
+with 5 pF on every output), Q between 0.698 and 0.701 (0.730 to 0.745 with
+5 pF), the notch at 44.3 dB or deeper (35.7 dB with VREF at 0 Ohm) and within
+-1.46 to -0.95% of the band-pass peak (-1.69 to -1.11% with VREF at 0 Ohm,
++0.63 to +1.44% with 5 pF). The LP offset stays within -44.8 to +61.3 mV;
+BP and HP reach -114 and +113 mV in the skewed lots, where each CFOA's own
+offset is near 110 mV. Rx over R1 stays within 0.100 to 0.114.
 
-Two of the project's own CFOA rows are missed there, in a lone CFOA of the
-cfoa_dc testbench. At fs, 3.0 V, -40 C the NMOS X device keeps only 44 mV of
+One of the project's own CFOA rows is missed there, in a lone CFOA of the
+cfoa_dc testbench: at fs, 3.0 V, -40 C the NMOS X device keeps only 46 mV of
 saturation margin with Y at VREF + 200 mV against 50 mV, because the CFOA's
 own offset lifts X by 110 mV. In the filter the summers' X nodes are held
-near VREF by the taps, and the integrators' X nodes by R1 and R2. At ss,
-3.0 V, 85 C Rx over R1 reaches 0.119 against 0.115, and f0_norm there is
-4.88 MHz, inside its window. Both are listed in the pending list. These
-figures come from one run of ``make -j4 crossings`` on the present circuit.
-The crossings are not part of CI, and they were run before the output
-buffers were added.
+near VREF by the taps, and the integrators' X nodes by R1 and R2; the filter
+at that crossing meets every row above. The miss is in the pending list, and
+so is the CFOA's Y to X offset (-115 to +110 mV over the crossings against
+the project's 10 mV). These figures come from one run of
+``make -j4 crossings`` on the present circuit, with the output buffers and
+R1 of 24.9 um. The crossings are not part of CI; their run folders under
+build/crossings feed the characteristics table.

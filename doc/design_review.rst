@@ -374,7 +374,8 @@ the design.
        run of the top level stopped on the unknown outbuf.
      - medium
      - outbuf added to that configuration's cells.
-     - ``make crossings`` was not run again after the change.
+     - ``make -j4 crossings`` after the change: all 45 runs finished, and
+       their figures are in the datasheet's characteristics table.
    * - B3
      - The notch_at_f0 rows lost margin. At tt with 1 pF the offset went from
        +0.23% to -1.13%. Over 12 samples at ff with VREF at 0 Ohm the worst

@@ -31,30 +31,36 @@ Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode mirror
 
 ## Results
 
-The figures below come from `signoff run signoff/drucfoabiquad.toml`, from the bench named in the table, with the extracted CFOA (drawn by cells/cfoa/cfoa_layout.tcl, extracted by signoff) in all four slots and the bias cell and output buffers as schematics with estimated wire loads. cfoa_cell_bw comes from `signoff run signoff/cfoa.toml`, the drawn cell alone. model_agreement compares the Verilog-A model with the extracted CFOA, and no other figure comes from the model. Corners: tt at 3.3 V and 27 C; ss at 3.0 V and -40 C with rppd and cap_cmim at their high corner; ff at 3.6 V and 85 C with both at their low corner.
+The main rows of the datasheet's characteristics table. Typ is the figure at tt (3.3 V, 27 C). Min and max are taken over the three corners of `signoff run signoff/drucfoabiquad.toml` (tt; ss at 3.0 V and -40 C with rppd and cap_cmim at their high corner; ff at 3.6 V and 85 C with both at their low corner), over its 30 fixed-seed mismatch samples at tt where the bench has them, and over the nine corner crossings of `make -j4 crossings` (outside CI) where that target runs the bench; the over column says which. The bench column names the bench of the run. The source column says which CFOA it holds: the extracted CFOA (drawn by cells/cfoa/cfoa_layout.tcl, extracted by signoff) in all four slots, with the bias cell and output buffers as schematics with estimated wire loads; the drawn cell alone (`signoff run signoff/cfoa.toml`); or the Verilog-A model against the extracted CFOA, which no other row uses. signoff judges each limit at the three corners and over the samples where the row has them; a limit marked (tt) is judged at tt only.
 
-| row | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| bp_f0, f0 times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 MHz | 4.993 | 4.999 | 5.008 | filter_ac |
-| bp_q | 0.62 to 0.85 | 0.699 | 0.699 | 0.700 | filter_ac |
-| notch_depth, 30 mismatch samples at tt | at least 26 dB | 43.5 (worst sample) | | | filter_ac |
-| cfoa_bw, gain 2, Rf 4 kOhm | at least 60 MHz | 178.0 | 142.6 | 222.6 | cfoa_gain2 |
-| cfoa_peaking | at most 2 dB | 0.0 | 0.0 | 0.0 | cfoa_gain2 |
-| cfoa_cell_bw, the drawn cell alone | at least 60 MHz | 178.0 | 142.6 | 222.6 | cfoa_cell_gain2 |
-| wake_settle, IN at VREF + 200 mV | at most 1 us | 0.326 | 0.465 | 0.271 | wake |
-| pd_current | at most 1 uA | 0.0010 | 0.0006 | 0.0076 | supply |
-| active_current (tt only) | at most 4 mA | 3.06 | 2.20 | 4.26 | supply |
-| main_stopband_typical, LP at 25 MHz (tt only) | at most -26 dB | -33.6 | -38.9 | -28.3 | tran |
-| main_passband_corners, LP at 1 MHz | -0.5 to 0.5 dB | +0.02 | -0.09 | +0.11 | tran |
-| bias_startup, 10 us ramp over forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | startup |
-| lp_hd3, 0.6 Vpp at 500 kHz (stretch, tt only) | at most -55 dBc | -79.3 | | | hd3 |
-| model_agreement, LP of the Verilog-A model against the extracted CFOA | at most 0.5 dB | 0.068 | 0.087 | 0.055 | model |
+<!-- results table: made by doc/tables/characteristics.py; edit that script, not the table -->
+| figure | limit | min | typ | max | unit | over | bench | source |
+|---|---|---|---|---|---|---|---|---|
+| f0_norm, BP peak times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 | 4.905 | 4.993 | 5.091 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| Q | 0.62 to 0.85 | 0.692 | 0.699 | 0.710 |  | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch depth | at least 26 | 43.1 | 46.7 | 59.1 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch against the BP peak frequency | -2 to +2 | -1.46 | -1.13 | -0.79 | % | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| f0_norm, 5 pF and 10 kOhm on every output | 4.7 to 5.3 | 4.801 | 4.886 | 4.971 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch depth, 5 pF | at least 26 | 43.3 | 46.9 | 59.3 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| LP gain at 1 MHz, transient | -0.5 to +0.5 | -0.09 | 0.02 | 0.11 | dB | 3 corners | tran | extracted CFOA |
+| LP gain at 25 MHz, transient | at most -26 (tt) | -38.9 | -33.6 | -28.3 | dB | 3 corners | tran | extracted CFOA |
+| LP HD3, 0.6 Vpp at 500 kHz | at most -55 (stretch, tt) | -79.3 | -79.3 | -79.3 | dBc | tt only | hd3 | extracted CFOA |
+| CFOA bandwidth at gain 2, 4 kOhm feedback | at least 60 | 142.6 | 178.0 | 222.6 | MHz | 3 corners | cfoa_gain2 | extracted CFOA |
+| CFOA peaking at gain 2 | at most 2 | 0 | 0 | 0 | dB | 3 corners | cfoa_gain2 | extracted CFOA |
+| drawn CFOA cell alone, bandwidth at gain 2 | at least 60 | 142.6 | 178.0 | 222.6 | MHz | 3 corners | cfoa_cell_gain2 | drawn CFOA cell, extracted |
+| wake, LP within 1% of its step | at most 1 | 0.262 | 0.326 | 0.465 | us | 3 corners, 9 crossings | wake, crossings | extracted CFOA |
+| active supply current | at most 4 (tt) | 2.20 | 3.06 | 4.26 | mA | 3 corners | supply | extracted CFOA |
+| PD supply current, IN at VREF | at most 1000 | 0.59 | 0.98 | 7.64 | nA | 3 corners | supply | extracted CFOA |
+| supply current after a 10 us ramp over forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 |  | 3 corners, 9 crossings | startup, crossings | extracted CFOA |
+| LP DC offset, IN at VREF | -80 to +80 | -76.9 | 7.9 | 118.8 | mV | 3 corners, 30 samples, 9 crossings | filter_dc, crossings | extracted CFOA |
+| LP difference, model against transistors, 0.1 to 10 MHz | at most 0.5 | 0.055 | 0.068 | 0.087 | dB | 3 corners | model | model against extracted CFOA |
+<!-- end of results table -->
 
 The drawn CFOA passes DRC with zero errors and matches its schematic in LVS (`signoff run signoff/cfoa.toml`, which ends in SIGNOFF PASS). The project's own latch-up and wide-metal measurement, cells/kit_rules.py, gives a worst LU.b distance of 11.5 um against 20 um and no spacing violation on build/gds/cfoa.gds.
 
 ![Magnitude of the four outputs at the three corners, extracted CFOA](doc/plots/filter_response.png)
 
-The response plot is drawn by doc/plots/plot_response.py (which needs matplotlib) from the filter_ac runs of the same `signoff run`. The layout plot is drawn by doc/plots/plot_layout.py (`make plots`). The row limits are the specification's. Figures at ss and ff for rows judged at tt only are printed for information. The project's own rows (notch frequency, X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm, the filter with 5 pF on every output, the outputs in PD and the model's parameters) are listed in the datasheet. Rows still unmet and parts not yet built stand in `signoff/pending`, which CI prints.
+The response plot is drawn by doc/plots/plot_response.py from the filter_ac run folders of the same `signoff run`; the datasheet also holds the CFOA's gain-2 response and the wake transient, drawn by doc/plots/plot_cfoa_gain2.py and doc/plots/plot_wake.py, and the layout plot, drawn by doc/plots/plot_layout.py (`make plots`). The row limits are the specification's. Min and max of a row judged at tt only take in the other corners for information. The project's own rows (notch frequency, X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm, the filter with 5 pF on every output, the outputs in PD and the model's parameters) are in the datasheet. Rows still unmet and parts not yet built stand in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -68,15 +74,16 @@ The response plot is drawn by doc/plots/plot_response.py (which needs matplotlib
 
 ## Tools and use
 
-The project needs `signoff`, the project's sign-off command, which judges every row at every corner. Only a last line of `SIGNOFF PASS` from it is signed off. It also needs ngspice, xschem, Magic, OpenVAF, make, and Python 3 with numpy, scipy, pytest and the klayout module (matplotlib only for the response plot). The IHP kit is taken from `$PDK_ROOT/ihp-sg13g2`.
+The project needs `signoff`, the project's sign-off command, which judges every row at every corner. Only a last line of `SIGNOFF PASS` from it is signed off. It also needs ngspice, xschem, Magic, OpenVAF, make, and Python 3 with numpy, scipy, pytest and the klayout module (matplotlib only for the plots). The IHP kit is taken from `$PDK_ROOT/ihp-sg13g2`.
 
 | command | what it does |
 |---|---|
-| `make all` | types out the xschem schematics from their device lists, netlists them into build/xschem and draws the CFOA leaf into build/gds/cfoa.gds |
+| `make all` | netlists the hand-drawn xschem schematics into build/xschem, draws the CFOA leaf into build/gds/cfoa.gds and compiles the model |
 | `make test` | the measurement tests (pytest); this is the test command |
 | `make sim BENCH=filter_ac CORNER=tt_3v3_27c` | one bench at one corner |
 | `make signoff` | `signoff run` on signoff/drucfoabiquad.toml (`CONFIG=signoff/cfoa.toml` for the drawn cell) |
-| `make plots` | redraws the layout plot |
+| `make plots` | redraws the layout plot, and the response, CFOA gain-2 and wake plots from the run folders under `RUN` (default build/signoff) |
+| `make tables` | rewrites doc/characteristics.rst and the results table above from the run folders under `RUN` and those of `make crossings` |
 | `make model` | compiles model/cfoa.va into build/model/cfoa.osdi with OpenVAF |
 | `make model-record` | f0 and Q of the model filter over 300 seeded draws, outside CI |
 | `make -j4 crossings` | the shortest benches at the corner crossings, outside CI |
@@ -97,4 +104,5 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 | tests/ | pytest tests of the measurements, the kit-rule script and the isolbox sizes, with planted faults under tests/faults |
 | signoff/ | the sign-off configurations (drucfoabiquad.toml for the whole macro, cfoa.toml for the drawn cell), the locked limits and the pending list |
 | crossings/ | a configuration of the corner crossings for `make crossings` |
-| doc/ | datasheet, design review and notes on design failures |
+| doc/ | datasheet (with its characteristics table, doc/characteristics.rst), design review and notes on design failures |
+| doc/plots, doc/tables | the scripts that draw the datasheet's plots and write its characteristics table from the run folders, and the plots |
