@@ -87,7 +87,7 @@ Pins
    * - LP, BP, HP, BR
      - output
      - against VREF, each rated for up to 5 pF in parallel with 10 kOhm.
-       Floats in PD (about 950 kOhm at 2 MHz)
+       Floats in PD (900 to 970 kOhm at 2 MHz)
    * - VREF
      - input
      - mid-rail reference, VDD/2, source impedance at most 50 Ohm
@@ -135,8 +135,8 @@ PD and wake
 
 PD is a CMOS input at VDD level and must not float. With PD high the macro
 draws at most 7.6 nA at ff with IN at VREF (10.3 nA with IN at VSS), and the
-four pins float: each shows about 950 kOhm at 2 MHz, and a 0.3 V sine on IN
-reaches no pin above -117 dB. A following stage that must hold a level in
+four pins float: each shows 900 to 970 kOhm at 2 MHz over the corners, and
+a 0.3 V sine on IN reaches no pin above -116.9 dB. A following stage that must hold a level in
 PD needs its own bias. After PD falls, the bias restarts and LP is within
 1% of its final value 0.33 us later at tt, 0.47 us at ss and at most
 0.41 us over the crossings; allow 0.5 us before using the outputs. From a

@@ -112,7 +112,7 @@ ROWS = (
 
 
 def figures_in(folder):
-    """Every 'name = number' line of the bench's logs in one run folder."""
+    """Every 'name = number' line of the bench's logs in one run folder, the first of each name."""
     found = {}
     for log in LOGS:
         path = folder / log
@@ -122,9 +122,11 @@ def figures_in(folder):
             match = FIGURE_LINE.match(line.strip())
             if match:
                 try:
-                    found[match.group(1)] = float(match.group(2))
+                    read = float(match.group(2))
                 except ValueError:
                     continue
+                # the measurement's own log comes first; a deck may print a helper scalar of the same name
+                found.setdefault(match.group(1), read)
     return found
 
 

@@ -67,7 +67,7 @@ The response plot is drawn by doc/plots/plot_response.py from the filter_ac run 
 | pin | direction | description |
 |---|---|---|
 | IN | input | signal around VREF |
-| LP, BP, HP, BR | output | each drives up to 5 pF in parallel with 10 kOhm through its own buffer; floats in PD (about 950 kOhm at 2 MHz, feedthrough from IN below -117 dB) |
+| LP, BP, HP, BR | output | each drives up to 5 pF in parallel with 10 kOhm through its own buffer; floats in PD (900 to 970 kOhm at 2 MHz over the corners, feedthrough from IN at most -116.9 dB) |
 | VREF | input | mid-rail reference, VDD/2, source impedance at most 50 Ohm |
 | PD | input | high turns every current off |
 | VDD, VSS | supply | 3.0 to 3.6 V |
