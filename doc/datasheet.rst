@@ -139,7 +139,9 @@ four pins float: each shows 900 to 970 kOhm at 2 MHz over the corners, and
 a 0.3 V sine on IN reaches no pin above -116.9 dB. A following stage that must hold a level in
 PD needs its own bias. After PD falls, the bias restarts and LP is within
 1% of its final value 0.33 us later at tt, 0.47 us at ss and at most
-0.41 us over the crossings; allow 0.5 us before using the outputs. From a
+0.41 us over the crossings; allow 0.5 us before using the outputs. On the
+way LP moves away from its final value, to +81 mV above VREF at ss for a
+final -160 mV (wake plot under Power-down). From a
 VDD ramp with PD low the bias starts by itself (supply current equal to that
 of a forced start at every corner and crossing). IN may sit anywhere between
 the rails in PD.
