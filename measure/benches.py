@@ -89,13 +89,19 @@ def cfoa_gain2(folder):
     return {"gain_db": gain, "bw_mhz": bandwidth / 1e6, "peak_db": peak}
 
 
-def wake(folder):
+def wake_traces(folder):
+    """Return the wake run's time, its lp and pd, the time PD falls and the settled lp of the run with PD low."""
     scalars = read_scalars(folder / "wake_scalars.txt", ("t_stop", "vdd"))
     t, v = read_table(folder / "wake.txt", "time", ("lp", "pd"), scalars["t_stop"])
     t_final, v_final = read_table(folder / "wake_final.txt", "time", ("lp",), scalars["t_stop"])
 
     t0 = figures.falling_edge(t, v["pd"], scalars["vdd"] / 2)
     final = figures.tail_mean(t_final, v_final["lp"], 0.1)
+    return t, v, t0, final
+
+
+def wake(folder):
+    t, v, t0, final = wake_traces(folder)
     end = figures.tail_mean(t, v["lp"], 0.02)
     band = 0.01 * abs(final)
     if not band > 0:

@@ -166,14 +166,18 @@ ncore Y X Z W REF PD IBP IBN B BW VDD VSS cfoa_fit
 """)
 
 
+def require_osdi():
+    if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
+        raise MeasureError(f"{OSDI.relative_to(ROOT)} is missing or older than its source, run make model")
+
+
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasureError(f"{', '.join(missing)} not set, so this runs only under signoff")
     folder, header, netlist = (Path(os.environ[name]) for name in names)
-    if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
-        raise MeasureError(f"{OSDI.relative_to(ROOT)} is missing or older than its source, run make model")
+    require_osdi()
     return folder, header, netlist
 
 

@@ -1,5 +1,4 @@
 import os
-import re
 import shutil
 import sys
 import tomllib
@@ -11,7 +10,8 @@ import numpy as np
 
 from measure import figures
 from measure.reader import MeasureError, read_scalars, read_table
-from model.bench import OSDI, ROOT, SOURCE, TESTBENCH, TOP, WRAPPER, finish, parameters_from_figures, start
+from model.bench import (FIGURES, OSDI, ROOT, TESTBENCH, TOP, WRAPPER, finish, parameters_from_figures, require_osdi,
+                         start)
 
 LIMITS = ROOT / "signoff" / "drucfoabiquad.limits.toml"
 BIAS = ROOT / "build" / "xschem" / "bias.spice"
@@ -76,22 +76,13 @@ print r1c1_ratio > draw_${draw}_scalars.txt
 """)
 
 
-def read_figures(log):
-    values = {}
-    for line in Path(log).read_text().splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            values[match[1]] = float(match[2])
-    return values
-
-
 def corner_runs(logs, corners):
     runs = {}
     for log in logs:
         name = Path(log).parent.name
         if name not in corners:
             raise MeasureError(f"{log}: {name} is no corner of {LIMITS.name}")
-        runs[name] = parameters_from_figures(read_figures(log), corners[name]["params"]["vref"])
+        runs[name] = parameters_from_figures(read_scalars(log, tuple(FIGURES)), corners[name]["params"]["vref"])
     missing = sorted(set(corners) - set(runs))
     if missing:
         raise MeasureError(f"no model bench log for {', '.join(missing)}")
@@ -159,8 +150,7 @@ def summary(records, f0_window, q_window):
 
 
 def main(logs):
-    if not OSDI.is_file() or OSDI.stat().st_mtime < SOURCE.stat().st_mtime:
-        raise MeasureError(f"{OSDI.relative_to(ROOT)} is missing or older than its source, run make model")
+    require_osdi()
     for netlist in (BIAS, OUTBUF):
         if not netlist.is_file():
             raise MeasureError(f"{netlist.relative_to(ROOT)} is missing, run make netlists")

@@ -14,8 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from measure import figures  # noqa: E402
-from measure.reader import read_scalars, read_table  # noqa: E402
+from measure.benches import wake_traces  # noqa: E402
 
 CORNERS = ("tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_85c")
 
@@ -25,12 +24,7 @@ def main():
     figure, (output, control) = plt.subplots(2, 1, figsize=(8, 4.4), sharex=True,
                                              gridspec_kw={"height_ratios": (3, 1)})
     for corner in CORNERS:
-        folder = root / corner
-        scalars = read_scalars(folder / "wake_scalars.txt", ("t_stop", "vdd"))
-        t, v = read_table(folder / "wake.txt", "time", ("lp", "pd"), scalars["t_stop"])
-        t_final, v_final = read_table(folder / "wake_final.txt", "time", ("lp",), scalars["t_stop"])
-        t0 = figures.falling_edge(t, v["pd"], scalars["vdd"] / 2)
-        final = figures.tail_mean(t_final, v_final["lp"], 0.1)
+        t, v, t0, final = wake_traces(root / corner)
         line, = output.plot((t - t0) * 1e6, v["lp"] * 1e3, label=corner)
         output.axhline(final * 1e3, color=line.get_color(), linewidth=0.8, linestyle="--")
         control.plot((t - t0) * 1e6, v["pd"], color=line.get_color())

@@ -13,6 +13,7 @@ between its two marker lines. Both say that they were made here; edit this scrip
 A figure missing from any run folder it looks in stops the script with an error.
 """
 import argparse
+import functools
 import re
 import sys
 from pathlib import Path
@@ -111,6 +112,7 @@ ROWS = (
 )
 
 
+@functools.cache
 def figures_in(folder):
     """Every 'name = number' line of the bench's logs in one run folder, the first of each name."""
     found = {}
