@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := cfoa bias outbuf
+CELLS := cfoa bias outbuf capbank levelup
 CONFIG ?= signoff/drucfoabiquad.toml
 BENCH ?= filter_ac
 CORNER ?= tt_3v3_27c
@@ -22,6 +22,7 @@ help:
 	@echo "make test       measurement tests (pytest)"
 	@echo "make sim        one bench at one corner: BENCH=$(BENCH) CORNER=$(CORNER)"
 	@echo "make signoff    signoff run on $(CONFIG)"
+	@echo "make trim-sweep f0 against every trim code at the three corners, outside CI"
 	@echo "make clean      remove build/"
 
 all: netlists
@@ -84,20 +85,20 @@ plots: layout
 tables:
 	$(PYTHON) doc/tables/characteristics.py --run $(RUN) --crossings build/crossings
 
-test:
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 
-sim: netlists
+sim: netlists layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists layout model
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
 
 CROSSING_CORNERS := ss_3v0_85c ff_3v0_85c ff_3v0_m40c ss_3v0_m40c_rcbcs ff_3v6_85c_rcwcs sf_3v0_m40c fs_3v0_m40c sf_3v6_85c fs_3v6_85c
-CROSSING_BENCHES := cfoa_dc startup wake filter_ac filter_dc
+CROSSING_BENCHES := cfoa_dc startup wake filter_ac filter_dc trim powerup
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges, make -j4 crossings
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner).log))
@@ -110,5 +111,19 @@ build/crossings/%.log: netlists layout
 	@mkdir -p build/crossings
 	signoff sim crossings/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
 		--samples 0 --out build/crossings/$* > $@.tmp 2>&1 \
+		|| echo "$*: failed, see $@" >> $@.tmp
+	mv $@.tmp $@
+
+# outside CI: f0 against every code at the three corners, make -j3 trim-sweep
+SWEEP_CORNERS := tt_3v3_27c ss_3v0_m40c ff_3v6_85c
+SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),build/trim_sweep/$(corner).log)
+
+.PHONY: trim-sweep
+trim-sweep: $(SWEEP_RUNS)
+	@cat $(SWEEP_RUNS) | grep -E '^trim_sweep |failed' || true
+
+build/trim_sweep/%.log: netlists layout
+	@mkdir -p build/trim_sweep
+	signoff sim crossings/sweep.toml trim_sweep --corner $* --samples 0 --out build/trim_sweep/$* > $@.tmp 2>&1 \
 		|| echo "$*: failed, see $@" >> $@.tmp
 	mv $@.tmp $@

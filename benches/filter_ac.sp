@@ -1,5 +1,6 @@
 drucfoabiquad filter_ac
 .include $ROOT/circuit/drucfoabiquad.spice
+.include $ROOT/benches/ftrim_code.inc
 
 
 * supplies and sources
@@ -11,7 +12,7 @@ rin src in 50
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 
-xf in lp bp hp br vref pd vdd 0 drucfoabiquad
+xf in lp bp hp br vref pd ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 vddd vdd 0 drucfoabiquad
 
 * output loads
 clp lp mid 1p
@@ -26,8 +27,15 @@ rbr br mid 10k
 * r1 and c1 replicas
 vr1 r1a 0 dc 0 ac 1
 xr1rep r1a 0 0 rppd w=2u l={r1_l} b=0 m=1
+* c1 replica is the bank at the reset code
 vc1 c1a 0 dc 0 ac 1
-xc1rep c1a 0 cap_cmim w={c_w} l={c_w} m=1
+xc1rep c1a 0 rep0 rep1 rep2 rep3 rep4 rep5 0 capbank
+vrep0 rep0 0 {vdd*(floor(ftrim_reset/1) - 2*floor(ftrim_reset/2))}
+vrep1 rep1 0 {vdd*(floor(ftrim_reset/2) - 2*floor(ftrim_reset/4))}
+vrep2 rep2 0 {vdd*(floor(ftrim_reset/4) - 2*floor(ftrim_reset/8))}
+vrep3 rep3 0 {vdd*(floor(ftrim_reset/8) - 2*floor(ftrim_reset/16))}
+vrep4 rep4 0 {vdd*(floor(ftrim_reset/16) - 2*floor(ftrim_reset/32))}
+vrep5 rep5 0 {vdd*(floor(ftrim_reset/32) - 2*floor(ftrim_reset/64))}
 vtyp typ 0 {r1c1_typ_ns}
 rtyp typ 0 1meg
 

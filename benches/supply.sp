@@ -1,5 +1,6 @@
 drucfoabiquad supply
 .include $ROOT/circuit/drucfoabiquad.spice
+.include $ROOT/benches/ftrim_code.inc
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vref}
@@ -10,7 +11,7 @@ rin src in 50
 vpd pdsrc 0 pwl(0 0 5u 0 5.001u {vdd})
 rpd pdsrc pd 1k
 
-xf in lp bp hp br vref pd vdd 0 drucfoabiquad
+xf in lp bp hp br vref pd ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 vddd vdd 0 drucfoabiquad
 
 clp lp mid 1p
 rlp lp mid 10k
@@ -26,9 +27,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save i(vdd)
+save i(vdd) i(vvddd)
 tran 5n 40u 0 20n
-let idd = -i(vdd)
+* both supplies, so the level shifters' core side counts too
+let idd = -i(vdd) - i(vvddd)
 wrdata supply.txt idd
 let t_stop = 40u
 let active_from = 3u

@@ -7,6 +7,7 @@
 .param cf_w=16u $ 0.4p across the bp and lp summing resistors, sets the notch midway between its places at 1 pF and 5 pF loads
 .param rout_l=1.8u $ about 260 ohm, with the buffer's own 1.2k gives unity lp gain into 10 kOhm and damps a capacitive load
 .param r1c1_typ_ns=16.274 $ r1 c1 of the filter_ac replicas at tt
+.param ftrim_reset=28 $ f0 code at reset, 5.0 MHz at tt, and the code each levelup powers up in through its p tie
 
 .subckt cfoa_wells Y X Z W REF PD IBP IBN VDD VSS
 * the drawn cfoa holds no isolbox, its isolated p-wells are joined here, sized as drawn
@@ -17,7 +18,7 @@ xdi3 BW VDD VSS isolbox w=5.88u l=7.74u $ level shifter xm3w
 xdi4 W VDD VSS isolbox w=10.86u l=7.74u $ w device xm2w
 .ends
 
-.subckt drucfoabiquad IN LP BP HP BR VREF PD VDD VSS
+.subckt drucfoabiquad IN LP BP HP BR VREF PD FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 VDDD VDD VSS
 
 * bias
 xbias PD ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 VREF ysh ysn VDD VSS bias
@@ -34,14 +35,14 @@ xrhp1 hpw x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 * integrator 1
 x2 hpw x2 z2 bpw VREF PD ibp2 ibn2 VDD VSS cfoa_wells
 xr1 x2 VREF VSS rppd w=2u l={r1_l} b=0 m=1
-xc1 z2 c1b cap_cmim w={c_w} l={c_w} m=1
+xcb1 z2 c1b ft0 ft1 ft2 ft3 ft4 ft5 VSS capbank
 xrl1 c1b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
 
 * integrator 2, r2 is two r1 in series
 x3 bpw x3 z3 lpw VREF PD ibp3 ibn3 VDD VSS cfoa_wells
 xr2a x3 r2m VSS rppd w=2u l={r1_l} b=0 m=1
 xr2b r2m VREF VSS rppd w=2u l={r1_l} b=0 m=1
-xc2 z3 c2b cap_cmim w={c_w} l={c_w} m=1
+xcb2 z3 c2b ft0 ft1 ft2 ft3 ft4 ft5 VSS capbank
 xrl2 c2b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
 
 * notch summer
@@ -49,6 +50,14 @@ x4 ysn x4 z4 brw VREF PD ibp4 ibn4 VDD VSS cfoa_wells
 xrhp4 hpw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrlp4 lpw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrbr4 brw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+
+* f0 code, one for both banks, each shifter tied to power up in its bit of ftrim_reset
+xlu0 FTRIM0 ft0 VSS VDDD VDD VSS levelup
+xlu1 FTRIM1 ft1 VSS VDDD VDD VSS levelup
+xlu2 FTRIM2 ft2 VDD VDDD VDD VSS levelup
+xlu3 FTRIM3 ft3 VDD VDDD VDD VSS levelup
+xlu4 FTRIM4 ft4 VDD VDDD VDD VSS levelup
+xlu5 FTRIM5 ft5 VSS VDDD VDD VSS levelup
 
 * output buffers from each z node, outside every feedback loop, then the output resistors
 xbhp z1 hpb PD ibp1 ibn1 VDD VSS outbuf
@@ -97,5 +106,18 @@ ccw_ibn1 ibn1 VSS 40f
 ccw_ibn2 ibn2 VSS 40f
 ccw_ibn3 ibn3 VSS 40f
 ccw_ibn4 ibn4 VSS 40f
+ccw_vddd VDDD VSS 40f
+ccw_ftrim0 FTRIM0 VSS 20f
+ccw_ftrim1 FTRIM1 VSS 20f
+ccw_ftrim2 FTRIM2 VSS 20f
+ccw_ftrim3 FTRIM3 VSS 20f
+ccw_ftrim4 FTRIM4 VSS 20f
+ccw_ftrim5 FTRIM5 VSS 20f
+ccw_ft0 ft0 VSS 30f
+ccw_ft1 ft1 VSS 30f
+ccw_ft2 ft2 VSS 30f
+ccw_ft3 ft3 VSS 30f
+ccw_ft4 ft4 VSS 30f
+ccw_ft5 ft5 VSS 30f
 
 .ends

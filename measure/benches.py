@@ -216,6 +216,36 @@ def pd_stress(folder):
     }
 
 
+def code_write(folder):
+    names = ("t_stop", "write1", "write2", "write3")
+    scalars = read_scalars(folder / "code_write_scalars.txt", names)
+    t, v = read_table(folder / "code_write.txt", "time", ("lp",), scalars["t_stop"])
+    edges = [scalars[name] for name in names[1:]] + [scalars["t_stop"]]
+    if not all(a < b for a, b in zip(edges, edges[1:])):
+        raise MeasureError(f"write times {edges} do not rise")
+
+    settles = []
+    for t0, t1 in zip(edges, edges[1:]):
+        # settled value from the last tenth before the next write
+        final = figures.window_mean(t, v["lp"], t1 - 0.1 * (t1 - t0), t1)
+        band = 0.01 * abs(final)
+        if not band > 0:
+            raise MeasureError("low-pass output is zero, no band to settle into")
+        inside = (t >= t0) & (t <= t1)
+        after = inside & (t > t0)
+        if not np.any(np.abs(v["lp"][after] - final) > band):
+            settles.append(0.0)
+        else:
+            settles.append(figures.settle_time(t[inside], v["lp"][inside], t0, final, band))
+
+    return {
+        "code_write_zero_us": settles[0] * 1e6,
+        "code_write_full_us": settles[1] * 1e6,
+        "code_write_reset_us": settles[2] * 1e6,
+        "code_write_us": max(settles) * 1e6,
+    }
+
+
 BENCHES = {
     "filter_ac": filter_ac,
     "cfoa_gain2": cfoa_gain2,
@@ -225,6 +255,7 @@ BENCHES = {
     "tran": tran,
     "hd3": hd3,
     "pd_stress": pd_stress,
+    "code_write": code_write,
 }
 
 

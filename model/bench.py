@@ -117,16 +117,17 @@ print rbp_dc rbn_dc > blocks_bias.txt
 .end
 """)
 
-TESTBENCH = """\
-vdd vdd 0 {vdd}
-vmid mid 0 {vref}
+TESTBENCH = f"""\
+.include {ROOT / 'benches' / 'ftrim_code.inc'}
+vdd vdd 0 {{vdd}}
+vmid mid 0 {{vref}}
 rref mid vref 50
 vin src mid dc 0 ac 1
 rin src in 50
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 
-xf in lp bp hp br vref pd vdd 0 drucfoabiquad
+xf in lp bp hp br vref pd ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 vddd vdd 0 drucfoabiquad
 
 clp lp mid 1p
 rlp lp mid 10k

@@ -1,0 +1,66 @@
+drucfoabiquad code_write
+.include $ROOT/circuit/drucfoabiquad.spice
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vref}
+rref mid vref 50
+vin src mid dc 0.2
+rin src in 50
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+
+* the code steps from the reset code to 0, to 63 and back, each bit from a core gate's 1 kOhm with 1 ns edges
+.param write1=2u write2=6u write3=10u t_stop=14u
+vvddd vddd 0 {vddd}
+.param reset0={vddd*(floor(ftrim_reset/1) - 2*floor(ftrim_reset/2))}
+.param reset1={vddd*(floor(ftrim_reset/2) - 2*floor(ftrim_reset/4))}
+.param reset2={vddd*(floor(ftrim_reset/4) - 2*floor(ftrim_reset/8))}
+.param reset3={vddd*(floor(ftrim_reset/8) - 2*floor(ftrim_reset/16))}
+.param reset4={vddd*(floor(ftrim_reset/16) - 2*floor(ftrim_reset/32))}
+.param reset5={vddd*(floor(ftrim_reset/32) - 2*floor(ftrim_reset/64))}
+vft0 ft0src 0 pwl(0 {reset0} {write1} {reset0} {write1+1n} 0 {write2} 0 {write2+1n} {vddd} {write3} {vddd} {write3+1n} {reset0})
+vft1 ft1src 0 pwl(0 {reset1} {write1} {reset1} {write1+1n} 0 {write2} 0 {write2+1n} {vddd} {write3} {vddd} {write3+1n} {reset1})
+vft2 ft2src 0 pwl(0 {reset2} {write1} {reset2} {write1+1n} 0 {write2} 0 {write2+1n} {vddd} {write3} {vddd} {write3+1n} {reset2})
+vft3 ft3src 0 pwl(0 {reset3} {write1} {reset3} {write1+1n} 0 {write2} 0 {write2+1n} {vddd} {write3} {vddd} {write3+1n} {reset3})
+vft4 ft4src 0 pwl(0 {reset4} {write1} {reset4} {write1+1n} 0 {write2} 0 {write2+1n} {vddd} {write3} {vddd} {write3+1n} {reset4})
+vft5 ft5src 0 pwl(0 {reset5} {write1} {reset5} {write1+1n} 0 {write2} 0 {write2+1n} {vddd} {write3} {vddd} {write3+1n} {reset5})
+rft0 ft0src ftrim0 1k
+rft1 ft1src ftrim1 1k
+rft2 ft2src ftrim2 1k
+rft3 ft3src ftrim3 1k
+rft4 ft4src ftrim4 1k
+rft5 ft5src ftrim5 1k
+
+xf in lp bp hp br vref pd ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 vddd vdd 0 drucfoabiquad
+
+clp lp mid 1p
+rlp lp mid 10k
+cbp bp mid 1p
+rbp bp mid 10k
+chp hp mid 1p
+rhp hp mid 10k
+cbr br mid 1p
+rbr br mid 10k
+
+* the write times, read back in the control section
+vwrite1 write1 0 {write1}
+vwrite2 write2 0 {write2}
+vwrite3 write3 0 {write3}
+vstop stop 0 {t_stop}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(lp) v(mid) v(write1) v(write2) v(write3) v(stop)
+tran 2n 14u 0 2n
+let lp = v(lp) - v(mid)
+wrdata code_write.txt lp
+let write1 = v(write1)[0]
+let write2 = v(write2)[0]
+let write3 = v(write3)[0]
+let t_stop = v(stop)[0]
+print t_stop write1 write2 write3 > code_write_scalars.txt
+.endc
+.end
