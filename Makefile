@@ -51,12 +51,14 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 all: layout
 layout:
 	@mkdir -p build/gds
-	rm -f build/gds/cfoa.gds build/gds/cfoa_nbulay.txt
+	rm -f build/gds/cfoa.gds build/gds/cfoa_nbulay.txt build/gds/cfoa_nwell.txt
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) cells/cfoa/cfoa_layout.tcl \
 		< /dev/null > build/gds/cfoa_layout.log 2>&1
 	@test -s build/gds/cfoa.gds || { echo "magic wrote no build/gds/cfoa.gds, see build/gds/cfoa_layout.log"; exit 1; }
 	grep '^nbulay ' build/gds/cfoa_layout.log > build/gds/cfoa_nbulay.txt
 	@test `wc -l < build/gds/cfoa_nbulay.txt` -eq 4 || { echo "cfoa_layout.log has no four nbulay lines"; exit 1; }
+	grep '^nwell ' build/gds/cfoa_layout.log > build/gds/cfoa_nwell.txt
+	@test `wc -l < build/gds/cfoa_nwell.txt` -eq 4 || { echo "cfoa_layout.log has no four nwell lines"; exit 1; }
 
 # verilog-a cfoa for the model bench
 .PHONY: model

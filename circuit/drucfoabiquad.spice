@@ -2,7 +2,6 @@
 
 .param r_sum_l=30.6u $ 4.0k summing resistors
 .param r1_l=24.9u $ r1 near 3.3k, centres f0 at 5.0 MHz with rx, cz and the w gains into the summing resistors
-.param c_w=57.7u $ c1 = c2 near 5 pF
 .param rlead_l=0.8u $ about 130 ohm lead in series with c1 and c2 against the integrators' own lag
 .param cf_w=16u $ 0.4p across the bp and lp summing resistors, sets the notch midway between its places at 1 pF and 5 pF loads
 .param rout_l=1.8u $ about 260 ohm, with the buffer's own 1.2k gives unity lp gain into 10 kOhm and damps a capacitive load
@@ -16,6 +15,12 @@ xdi1 B VDD VSS isolbox w=5.88u l=7.74u $ level shifter xm3
 xdi2 X VDD VSS isolbox w=10.86u l=7.74u $ x device xm2
 xdi3 BW VDD VSS isolbox w=5.88u l=7.74u $ level shifter xm3w
 xdi4 W VDD VSS isolbox w=10.86u l=7.74u $ w device xm2w
+* source-tied n-wells to the substrate, sized as drawn
+* a and aw are no ports of the drawn cfoa, so their diodes reach them by ngspice's flattened names
+xdw1 xcore.a VSS ddnwpsub ab=52.1664p pb=29.68u $ y follower xm1
+xdw2 X VSS ddnwpsub ab=137.5296p pb=48.4u $ x device xm4
+xdw3 W VSS ddnwpsub ab=137.5296p pb=48.4u $ w device xm4w
+xdw4 xcore.aw VSS ddnwpsub ab=52.1664p pb=29.68u $ z follower xm1w
 .ends
 
 .subckt drucfoabiquad IN LP BP HP BR VREF PD FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5 VDDD VDD VSS

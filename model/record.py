@@ -14,8 +14,8 @@ from model.bench import (FIGURES, OSDI, ROOT, TESTBENCH, TOP, WRAPPER, finish, p
                          start)
 
 LIMITS = ROOT / "signoff" / "drucfoabiquad.limits.toml"
-BIAS = ROOT / "build" / "xschem" / "bias.spice"
-OUTBUF = ROOT / "build" / "xschem" / "outbuf.spice"
+REPLICA = ROOT / "benches" / "c1_replica.inc"
+CELLS = tuple(ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("bias", "outbuf", "capbank", "levelup"))
 FOLDER = ROOT / "build" / "model_record"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -42,16 +42,14 @@ model record draw $draw
 .include $kit/models/capacitors_mod_mismatch.lib
 .option seed=$draw method=gear reltol=1e-4 itl1=1000
 .temp $temp
-.param vdd=$vdd vref=$vref
-.include $bias
-.include $outbuf
+.param vdd=$vdd vref=$vref vddd=$vddd
+$cells
 .include $top
 $wrapper
 $testbench
 vr1 r1a 0 dc 0 ac 1
 xr1rep r1a 0 0 rppd w=2u l={r1_l} b=0 m=1
-vc1 c1a 0 dc 0 ac 1
-xc1rep c1a 0 cap_cmim w={c_w} l={c_w} m=1
+.include $replica
 vtyp typ 0 {r1c1_typ_ns}
 rtyp typ 0 1meg
 
@@ -97,20 +95,55 @@ def window(limits, row):
 
 
 def plan(runs):
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+
+    def kit_value(library, section, name):
+        inside = False
+        for line in (KIT / "models" / library).read_text().splitlines():
+            words = line.replace("=", " = ").split()
+            if words[:1] and words[0].lower() == ".lib":
+                inside = words[1:] == [section]
+            elif inside and words[:1] and words[0].lower() == ".endl":
+                break
+            elif inside and words[:3] == [".param", name, "="]:
+                return float(np.prod([float(factor) for factor in words[3].split("*")]))
+        raise MeasureError(f"{library}: no {name} in section {section}")
+
+    def compensation_um2():
+        netlist = ROOT / "build" / "xschem" / "cfoa.spice"
+        if not netlist.is_file():
+            raise MeasureError(f"{netlist.relative_to(ROOT)} is missing, run make netlists")
+        areas = []
+        for line in netlist.read_text().splitlines():
+            words = line.split()
+            if len(words) > 3 and words[3].lower() == "cap_cmim":
+                sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+                areas.append(float(sizes["w"].removesuffix("u")) * float(sizes["l"].removesuffix("u")))
+        if len(areas) != 1:
+            raise MeasureError(f"{netlist.relative_to(ROOT)}: {len(areas)} cap_cmim in the cfoa, expected one")
+        return areas[0]
+
+    # rx follows the bias cell's rppd and cz holds the compensation mim, so each corner's fit is moved
+    # from that corner's own sheet resistance and area capacitance to the drawn ones
+    sheet = {name: kit_value("cornerRES.lib", f"res_{corners[name].get('res', 'typ')}", "rsh_rppd") for name in runs}
+    area = {name: kit_value("cornerCAP.lib", f"cap_{corners[name].get('cap', 'typ')}", "cap_carea") for name in runs}
+    compensation = compensation_um2()
+
     rng = np.random.default_rng(SEED)
     names = sorted(runs)
-    rx = [run["rx"] for run in runs.values()]
-    cz = [run["cz"] for run in runs.values()]
     draws = []
     for draw in range(1, DRAWS + 1):
         corner = names[rng.integers(len(names))]
+        rsh = RPPD_SHEET * (1 + GLOBAL_SIGMA * rng.standard_normal())
+        carea = CMIM_AREA * (1 + GLOBAL_SIGMA * rng.standard_normal())
         draws.append({
             "draw": draw,
             "corner": corner,
-            "rsh": RPPD_SHEET * (1 + GLOBAL_SIGMA * rng.standard_normal()),
-            "carea": CMIM_AREA * (1 + GLOBAL_SIGMA * rng.standard_normal()),
-            "rx": rng.uniform(min(rx), max(rx)),
-            "cz": rng.uniform(min(cz), max(cz)),
+            "rsh": rsh,
+            "carea": carea,
+            "rx": runs[corner]["rx"] * rsh / sheet[corner],
+            "cz": runs[corner]["cz"] + compensation * (carea - area[corner]),
         })
     return draws
 
@@ -122,7 +155,9 @@ def simulate(draw, runs, corners):
     number = draw["draw"]
     text = DECK.substitute(
         draw=number, kit=KIT, process=corner["process"], rsh=f"{draw['rsh']:.4f}", carea=f"{draw['carea']:.5e}",
-        temp=corner["temp"], vdd=corner["vdd"], vref=corner["params"]["vref"], bias=BIAS, outbuf=OUTBUF, top=TOP,
+        temp=corner["temp"], vdd=corner["vdd"], vref=corner["params"]["vref"],
+        vddd=corner["params"]["vddd"], cells="\n".join(f".include {cell}" for cell in CELLS), top=TOP,
+        replica=REPLICA,
         wrapper=WRAPPER.substitute(parameters=listed), testbench=TESTBENCH, osdi=OSDI, start=f"{START:g}",
         stop=f"{STOP:g}")
     environment = os.environ | {"PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2"}
@@ -140,18 +175,28 @@ def simulate(draw, runs, corners):
 def summary(records, f0_window, q_window):
     lines = [f"model record, {len(records)} draws, seed {SEED}", "",
              "| figure | min | typ | max | outside |", "|---|---|---|---|---|"]
-    for name, bounds in (("f0_mhz", None), ("f0_norm_mhz", f0_window), ("q", q_window)):
-        values = np.array([record[name] for record in records])
+    rows = (("f0_mhz", "f0_mhz", 1, None), ("f0_norm_mhz", "f0_norm_mhz", 1, f0_window), ("q", "q", 1, q_window),
+            ("rx_ohm", "rx", 1, None), ("cz_ff", "cz", 1e15, None))
+    for label, name, scale, bounds in rows:
+        values = scale * np.array([record[name] for record in records])
         outside = "" if bounds is None else str(int(np.count_nonzero((values < bounds[0]) | (values > bounds[1]))))
-        lines.append(f"| {name} | {values.min():.4g} | {np.median(values):.4g} | {values.max():.4g} | {outside} |")
+        lines.append(f"| {label} | {values.min():.4g} | {np.median(values):.4g} | {values.max():.4g} | {outside} |")
+    corners = sorted({record["corner"] for record in records})
+    counts = ", ".join(f"{sum(record['corner'] == corner for record in records)} at {corner}" for corner in corners)
     lines += ["", f"bp_f0 window {f0_window[0]:g} to {f0_window[1]:g} MHz on f0_norm_mhz, "
-              f"bp_q window {q_window[0]:g} to {q_window[1]:g}; typ is the median"]
+              f"bp_q window {q_window[0]:g} to {q_window[1]:g}; typ is the median", "",
+              f"Each draw takes one corner for the MOS models, supply and temperature ({counts}), and draws the "
+              f"global rppd sheet resistance and MIM area capacitance about their typical values with "
+              f"{GLOBAL_SIGMA * 100:g} % one sigma. Every resistor and capacitor of the filter also takes its own "
+              f"mismatch from the kit's mismatch models. The CFOAs are the model fitted at the drawn corner, with "
+              f"Rx scaled by the drawn rppd sheet resistance over the corner's own and the compensation MIM in Cz "
+              f"moved to the drawn area capacitance. The CFOAs carry no mismatch."]
     return "\n".join(lines) + "\n"
 
 
 def main(logs):
     require_osdi()
-    for netlist in (BIAS, OUTBUF):
+    for netlist in CELLS:
         if not netlist.is_file():
             raise MeasureError(f"{netlist.relative_to(ROOT)} is missing, run make netlists")
     limits = tomllib.loads(LIMITS.read_text())

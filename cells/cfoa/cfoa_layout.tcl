@@ -347,6 +347,7 @@ proc stub {c side net x y0} {
 # place and wire every group
 load cfoa
 set nbulay {}
+set wells {}
 for {set r 0} {$r < $nrows} {incr r} {
 
     # pack the row, centred on its axis group or else on its middle
@@ -431,6 +432,9 @@ for {set r 0} {$r < $nrows} {incr r} {
             sg13g2::hvnwell_draw
             set tap hvnsd
             rect nwell [expr {$rx1 - 0.79}] [expr {$ry1 - 0.79}] [expr {$rx2 + 0.79}] [expr {$ry2 + 0.79}]
+            if {[dict get $group bulk] ne "VDD"} {
+                lappend wells [list [dict get $group bulk] {*}[box values]]
+            }
         } else {
             sg13g2::hvsubconn_guard_draw
             set tap hvpsd
@@ -561,11 +565,32 @@ foreach net $ports {
     incr index
 }
 
+# source-tied n-wells, measured on the NWell drawn within half a group gap of each
+# the area and perimeter hold only while the well is its one painted rectangle, so any other shape stops the script
+set measured {}
+foreach well $wells {
+    lassign $well net x1 y1 x2 y2
+    set margin [expr {$group_gap / 2.0}]
+    box values [snap [expr {$x1 - $margin}]] [snap [expr {$y1 - $margin}]] \
+        [snap [expr {$x2 + $margin}]] [snap [expr {$y2 + $margin}]]
+    select clear
+    select area nwell
+    set found [select bbox]
+    if {$found ne [list $x1 $y1 $x2 $y2]} {
+        error "nwell of $net is $found, not the rectangle $x1 $y1 $x2 $y2"
+    }
+    lappend measured [list $net [expr {($x2 - $x1) * ($y2 - $y1)}] [expr {2 * ($x2 - $x1 + $y2 - $y1)}]]
+}
+select clear
+
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "cell %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 foreach box $nbulay {
     puts [format "nbulay %s %g %g" {*}$box]
+}
+foreach well $measured {
+    puts [format "nwell %s %.10g %.10g" {*}$well]
 }
 file mkdir $out
 gds write [file join $out cfoa.gds]

@@ -57,7 +57,7 @@ C {lab_pin.sym} 680 40 0 0 {name=l16 lab=VDD}
 N 680 70 680 100 {lab=X}
 N 680 100 680 130 {lab=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 160 0 1 {name=MN2 model=sg13_hv_nmos spiceprefix=X w=3u l=0.6u ng=1 m=1}
-T {same as mn1} 720 190 0 0 0.15 0.15 {}
+T {same as mn1} 720 215 0 0 0.15 0.15 {}
 C {lab_pin.sym} 720 160 0 1 {name=l17 lab=AN}
 C {lab_pin.sym} 680 190 0 0 {name=l18 lab=VSS}
 C {lab_pin.sym} 680 160 0 0 {name=l19 lab=VSS}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 720 300 0 1 {name=l36 lab=XB}
 C {lab_pin.sym} 680 330 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 680 300 0 0 {name=l38 lab=VSS}
 
-T {preset} 760 240 0 0 0.25 0.25 {}
+T {preset} 830 200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 800 270 0 0 {name=CP model=cap_cmim spiceprefix=X w=4u l=4u m=1}
 T {25 fF ties X to P while VDD ramps, far more
 than the few fF that xb has, so the latch
@@ -98,7 +98,7 @@ C {lab_pin.sym} 920 40 0 1 {name=l23 lab=VDD}
 N 920 70 920 100 {lab=Z}
 N 920 100 920 130 {lab=Z}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 160 0 0 {name=MN3 model=sg13_hv_nmos spiceprefix=X w=0.5u l=0.6u ng=1 m=1}
-T {half of mp3} 940 190 0 0 0.15 0.15 {}
+T {half of mp3} 940 215 0 0 0.15 0.15 {}
 C {lab_pin.sym} 920 190 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 920 160 0 1 {name=l25 lab=VSS}
 N 920 100 1080 100 {lab=Z}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 1120 40 0 1 {name=l28 lab=VDD}
 N 1120 70 1120 100 {lab=Y}
 N 1120 100 1120 130 {lab=Y}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 160 0 0 {name=MN4 model=sg13_hv_nmos spiceprefix=X w=2u l=0.6u ng=1 m=1}
-T {half of mp4} 1140 190 0 0 0.15 0.15 {}
+T {half of mp4} 1140 215 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1120 190 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 1120 160 0 1 {name=l30 lab=VSS}
 N 1120 100 1280 100 {lab=Y}

@@ -70,10 +70,28 @@ N 440 60 480 60 {lab=OUT}
 N 480 60 480 0 {lab=OUT}
 C {lab_pin.sym} 440 90 0 1 {name=l9 lab=VSS}
 N 480 0 600 0 {lab=OUT}
-N 600 0 960 0 {lab=OUT}
+N 600 0 720 0 {lab=OUT}
+N 720 0 760 0 {lab=OUT}
+N 760 0 960 0 {lab=OUT}
 N 960 0 1040 0 {lab=OUT}
 
-T {wells} 880 -80 0 0 0.25 0.25 {}
+T {wells} 740 -280 0 0 0.25 0.25 {}
+T {n-well diodes are isolboxes with isosub on the nwell pin, which shorts the p-well diode
+and leaves the kit's ddnwpsub, because signoff refuses a bare ddnwpsub in a cell} 740 -250 0 0 0.15 0.15 {}
+N 660 -160 720 -160 {lab=aw}
+N 720 -160 760 -160 {lab=aw}
+N 720 -160 720 -100 {lab=aw}
+N 720 -100 760 -100 {lab=aw}
+C {sg13g2_pr/isolbox.sym} 760 -100 0 0 {name=DW1 model=isolbox spiceprefix=X w=3.38u l=9.12u m=1}
+T {source-tied well of m1, as the cfoa's drawn wells:
+0.78 um a finger plus 2.6 um, by 6 um plus 3.12 um} 800 -190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 760 -40 0 1 {name=l31 lab=VSS}
+C {sg13g2_pr/isolbox.sym} 760 60 0 0 {name=DW2 model=isolbox spiceprefix=X w=5.72u l=9.12u m=1}
+T {source-tied well of m4, as drawn for
+cfoa xm1, the same device} 800 130 0 0 0.15 0.15 {}
+N 720 0 720 60 {lab=OUT}
+N 720 60 760 60 {lab=OUT}
+C {lab_pin.sym} 760 120 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/isolbox.sym} 960 60 0 0 {name=DI2 model=isolbox spiceprefix=X w=5u l=5u m=1}
 T {isolated well of xm2} 990 50 0 0 0.15 0.15 {}
 C {lab_pin.sym} 960 60 0 1 {name=l10 lab=VDD}
