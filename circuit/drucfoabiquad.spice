@@ -5,7 +5,7 @@
 .param rlead_l=0.8u $ about 130 ohm lead in series with c1 and c2 against the integrators' own lag
 .param cf_w=16u $ 0.4p across the bp and lp summing resistors, sets the notch midway between its places at 1 pF and 5 pF loads
 .param rout_l=1.8u $ about 260 ohm, with the buffer's own 1.2k gives unity lp gain into 10 kOhm and damps a capacitive load
-.param r1c1_typ_ns=16.274 $ r1 c1 of the filter_ac replicas at tt
+.param r1c1_typ_ns=16.261 $ r1 c1 of the filter_ac replicas at tt
 .param ftrim_reset=28 $ f0 code at reset, 5.0 MHz at tt, and the code each levelup powers up in through its p tie
 
 .subckt cfoa_wells Y X Z W REF PD IBP IBN VDD VSS

@@ -32,9 +32,11 @@ N 300 -320 300 -270 {lab=TOP}
 N 300 -210 300 -130 {lab=b0}
 C {lab_wire.sym} 300 -150 0 0 {name=l0 lab=b0}
 N 300 -190 370 -190 {lab=b0}
-C {capa.sym} 370 -160 0 0 {name=Ccw_b0 value=2f m=1}
+C {capa.sym} 370 -160 0 0 {name=Ccw_b0 value=0.25f m=1}
 C {lab_pin.sym} 370 -130 0 1 {name=l1 lab=VSS}
-T {wire estimate} 385 -140 0 0 0.15 0.15 {}
+T {wire estimate, 0.25 fF a unit;
+in step with the bit so every off bit
+keeps the same share and carries match} 385 -140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 -100 0 0 {name=M0 model=sg13_hv_nmos spiceprefix=X w=2.1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 260 -100 0 0 {name=l2 lab=T0}
 C {lab_pin.sym} 300 -100 0 1 {name=l3 lab=VSS}
@@ -50,7 +52,7 @@ N 580 -320 580 -270 {lab=TOP}
 N 580 -210 580 -130 {lab=b1}
 C {lab_wire.sym} 580 -150 0 0 {name=l4 lab=b1}
 N 580 -190 650 -190 {lab=b1}
-C {capa.sym} 650 -160 0 0 {name=Ccw_b1 value=2f m=1}
+C {capa.sym} 650 -160 0 0 {name=Ccw_b1 value=0.5f m=1}
 C {lab_pin.sym} 650 -130 0 1 {name=l5 lab=VSS}
 T {wire estimate} 665 -140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -100 0 0 {name=M1 model=sg13_hv_nmos spiceprefix=X w=4.2u l=0.45u ng=2 m=1}
@@ -66,7 +68,7 @@ N 860 -320 860 -270 {lab=TOP}
 N 860 -210 860 -130 {lab=b2}
 C {lab_wire.sym} 860 -150 0 0 {name=l8 lab=b2}
 N 860 -190 930 -190 {lab=b2}
-C {capa.sym} 930 -160 0 0 {name=Ccw_b2 value=3f m=1}
+C {capa.sym} 930 -160 0 0 {name=Ccw_b2 value=1f m=1}
 C {lab_pin.sym} 930 -130 0 1 {name=l9 lab=VSS}
 T {wire estimate} 945 -140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 -100 0 0 {name=M2 model=sg13_hv_nmos spiceprefix=X w=8.4u l=0.45u ng=4 m=1}
@@ -81,7 +83,7 @@ N 1140 -320 1140 -270 {lab=TOP}
 N 1140 -210 1140 -130 {lab=b3}
 C {lab_wire.sym} 1140 -150 0 0 {name=l12 lab=b3}
 N 1140 -190 1210 -190 {lab=b3}
-C {capa.sym} 1210 -160 0 0 {name=Ccw_b3 value=4f m=1}
+C {capa.sym} 1210 -160 0 0 {name=Ccw_b3 value=2f m=1}
 C {lab_pin.sym} 1210 -130 0 1 {name=l13 lab=VSS}
 T {wire estimate} 1225 -140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -100 0 0 {name=M3 model=sg13_hv_nmos spiceprefix=X w=16.8u l=0.45u ng=8 m=1}
@@ -96,7 +98,7 @@ N 1420 -320 1420 -270 {lab=TOP}
 N 1420 -210 1420 -130 {lab=b4}
 C {lab_wire.sym} 1420 -150 0 0 {name=l16 lab=b4}
 N 1420 -190 1490 -190 {lab=b4}
-C {capa.sym} 1490 -160 0 0 {name=Ccw_b4 value=6f m=1}
+C {capa.sym} 1490 -160 0 0 {name=Ccw_b4 value=4f m=1}
 C {lab_pin.sym} 1490 -130 0 1 {name=l17 lab=VSS}
 T {wire estimate} 1505 -140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=M4 model=sg13_hv_nmos spiceprefix=X w=33.6u l=0.45u ng=16 m=1}
@@ -112,7 +114,7 @@ N 1700 -320 1700 -270 {lab=TOP}
 N 1700 -210 1700 -130 {lab=b5}
 C {lab_wire.sym} 1700 -150 0 0 {name=l20 lab=b5}
 N 1700 -190 1770 -190 {lab=b5}
-C {capa.sym} 1770 -160 0 0 {name=Ccw_b5 value=10f m=1}
+C {capa.sym} 1770 -160 0 0 {name=Ccw_b5 value=8f m=1}
 C {lab_pin.sym} 1770 -130 0 1 {name=l21 lab=VSS}
 T {wire estimate} 1785 -140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 -100 0 0 {name=M5 model=sg13_hv_nmos spiceprefix=X w=67.2u l=0.45u ng=32 m=1}
