@@ -82,6 +82,7 @@ plots: layout
 	$(PYTHON) doc/plots/plot_response.py $(RUN)/drucfoabiquad/spec/filter_ac
 	$(PYTHON) doc/plots/plot_cfoa_gain2.py $(RUN)/drucfoabiquad/spec/cfoa_gain2
 	$(PYTHON) doc/plots/plot_wake.py $(RUN)/drucfoabiquad/spec/wake
+	$(PYTHON) doc/plots/plot_trim.py build/trim_sweep
 
 # needs the signoff runs of both configurations under RUN and a complete make crossings
 tables:
@@ -107,7 +108,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 
 .PHONY: crossings
 crossings: $(CROSSING_RUNS)
-	@cat $(CROSSING_RUNS) | grep -E '^[a-z_0-9]+ [a-z_0-9]+: |failed' || true
+	@cat $(CROSSING_RUNS) | grep -E '^[a-z_0-9]+ [a-z_0-9]+: |failed|missed|not measured' || true
 
 build/crossings/%.log: netlists layout
 	@mkdir -p build/crossings
@@ -122,7 +123,7 @@ SWEEP_RUNS := $(foreach corner,$(SWEEP_CORNERS),build/trim_sweep/$(corner).log)
 
 .PHONY: trim-sweep
 trim-sweep: $(SWEEP_RUNS)
-	@cat $(SWEEP_RUNS) | grep -E '^trim_sweep |failed' || true
+	@cat $(SWEEP_RUNS) | grep -E '^trim_sweep |failed|missed|not measured' || true
 
 build/trim_sweep/%.log: netlists layout
 	@mkdir -p build/trim_sweep

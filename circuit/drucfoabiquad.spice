@@ -6,7 +6,7 @@
 .param cf_w=16u $ 0.4p across the bp and lp summing resistors, sets the notch midway between its places at 1 pF and 5 pF loads
 .param rout_l=1.8u $ about 260 ohm, with the buffer's own 1.2k gives unity lp gain into 10 kOhm and damps a capacitive load
 .param r1c1_typ_ns=16.261 $ r1 c1 of the filter_ac replicas at tt
-.param ftrim_reset=28 $ f0 code at reset, 5.0 MHz at tt, and the code each levelup powers up in through its p tie
+.param ftrim_reset=29 $ f0 code at reset, 5.0 MHz at tt, and the code each levelup powers up in through its p tie
 
 .subckt cfoa_wells Y X Z W REF PD IBP IBN VDD VSS
 * the drawn cfoa holds no isolbox, its isolated p-wells are joined here, sized as drawn
@@ -57,7 +57,7 @@ xrlp4 lpw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrbr4 brw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 
 * f0 code, one for both banks, each shifter tied to power up in its bit of ftrim_reset
-xlu0 FTRIM0 ft0 VSS VDDD VDD VSS levelup
+xlu0 FTRIM0 ft0 VDD VDDD VDD VSS levelup
 xlu1 FTRIM1 ft1 VSS VDDD VDD VSS levelup
 xlu2 FTRIM2 ft2 VDD VDDD VDD VSS levelup
 xlu3 FTRIM3 ft3 VDD VDDD VDD VSS levelup

@@ -36,10 +36,13 @@ Block diagram
 
        Z of CFOA1..4 --> outbuf (quarter-scale Z-W follower) --/\/\ 260 Ohm--> pins HP, BP, LP, BR
 
+       FTRIM0..5 (VDDD level) --> levelup x6 --> ft0..5 --> capbank of C1 and capbank of C2
+
 Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode
 mirrors that copy both X device currents to Z) followed by an identical
 diamond from Z to W. Rl is the passive phase lead and Cf a 0.4 pF cap_cmim.
-All seven summing resistors r are 4 kOhm.
+All seven summing resistors r are 4 kOhm. C1 and C2 are capacitor banks on
+one 6-bit code (f0 trim below).
 
 Transfer functions
 ------------------
@@ -94,6 +97,14 @@ Pins
    * - PD
      - input
      - VDD-level CMOS, high powers the macro down
+   * - FTRIM0 to FTRIM5
+     - input
+     - f0 code at VDDD level, FTRIM5 the MSB. A higher code gives a lower
+       f0. Until the lines are driven the macro holds the reset code 28
+   * - VDDD
+     - supply
+     - core supply of the code lines' level shifters, 1.08 to 1.32 V. It
+       carries leakage only
    * - VDD, VSS
      - supply
      - 3.0 to 3.6 V, -40 to 85 C
@@ -160,6 +171,82 @@ systematic part of up to 61 mV, and more at BP and HP. Where that is too
 much, a coupling capacitor or an offset trim downstream is needed; the macro
 itself has no trim.
 
+f0 trim
+-------
+
+C1 and C2 are each a capacitor bank, capbank: a fixed 3.78 pF cap_cmim and
+a binary bank of 63 equal 42.2 fF cap_cmim units in six bits, every unit its
+own instance. The bottom plates of bit k are switched to the lead node by one
+hv NMOS of 2^k fingers of 2.1 um, so every bit has the same on-resistance
+times capacitance, 0.125 ns at ss, 3.0 V and 85 C, the switches' worst case,
+against the lead's 0.65 ns. An off bit's plates float and keep about 2.6%
+of its capacitance, the same share in every bit, so the code stays monotonic
+and the carries match the other steps. Both banks take one code, so C1
+equals C2 and Q holds at every code. f0 then goes as 1/(C + Cz), from
+about 1.28 times its reset value at code 0 to 0.78 times at code 63, in steps
+of 0.6 to 0.95% of f0.
+
+Each code line passes a level shifter, levelup, from VDDD to VDD: a
+cross-coupled hv latch set by hv NMOS whose gates see the core level, with no
+static current. A capacitor from the latch to a preset tie sets the state
+that the shifter takes while VDD rises and VDDD is still off. The ties hold
+the reset code 28, which gives 5.0 MHz at tt, so the macro powers up at its
+untrimmed f0 until the code lines are driven.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - untrimmed f0 (code 28)
+     - TRIM_F0_RESET
+   * - trimmed code
+     - TRIM_CODE
+   * - f0 at the trimmed code
+     - TRIM_F0
+   * - Q at the trimmed code
+     - TRIM_Q
+   * - notch depth at the trimmed code
+     - TRIM_NOTCH
+   * - f0 step to the neighbouring codes
+     - TRIM_STEP
+   * - codes spare below and above
+     - TRIM_SPARE
+   * - f0 at code 0 and at code 63
+     - TRIM_RANGE
+
+These come from the trim bench of ``signoff run signoff/drucfoabiquad.toml``
+with the extracted CFOA. The bench searches the code nearest 5.0 MHz by
+bisection with short AC sweeps around the band-pass peak, then runs the whole
+response at that code. The code curve below comes from ``make trim-sweep``,
+which sweeps all 64 codes at each corner.
+
+.. figure:: plots/trim_curve.png
+   :width: 70%
+
+   Band-pass peak frequency against the code at tt, ss and ff (extracted
+   CFOA), drawn by doc/plots/plot_trim.py from the run folders of ``make
+   trim-sweep``.
+
+Writing a code
+~~~~~~~~~~~~~~
+
+The code is best written while PD is high, and in any case before the
+outputs are used. Written with PD low, a code change moves the bottom plates
+of the switched bits between the lead node and their rest level (0.2 to
+1.4 V, which is not VREF), and LP leaves its 1% band for a while. In the
+code_write bench at tt, with IN 200 mV above VREF, LP settles within 1% of its
+final value CODE_WRITE after the code steps from 28 to 0, from 0 to 63 and
+from 63 back to 28. A code written in PD takes effect at wake-up, which then
+settles as given under PD and wake.
+
+The search procedure is: with PD low and a known input, find the code whose
+band-pass peak lies nearest 5.0 MHz, from high codes to low ones or by
+bisection, since f0 falls with every code. The codes at each corner and
+crossing are given above and under Corner crossings.
+
 Characteristics
 ---------------
 
@@ -184,7 +271,11 @@ the cfoa_dc testbench, which probes devices by name. "drawn CFOA cell,
 extracted" is ``signoff run signoff/cfoa.toml``, the cell alone. "model
 against extracted CFOA" is the model bench described under Model.
 f0_norm is the band-pass peak frequency times the corner's R1C1 over that at
-tt, measured by replicas in the testbench. The table is written by
+tt, measured by replicas in the testbench, where the C1 replica is the bank
+at the reset code. signoff's own tables label every figure of the macro's
+configuration "schematic", because the bias cell, the output buffers, the
+capacitor banks and the level shifters are schematics; the CFOA in those runs
+is the extracted one, except in cfoa_dc. The table is written by
 doc/tables/characteristics.py from the run folders of the CI run and of
 ``make crossings`` named under Corner crossings.
 

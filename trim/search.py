@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 from string import Template
@@ -41,6 +42,17 @@ wrdata $output in hp bp lp br
 .endc
 .end
 """)
+
+
+def reset_code(top=TOP):
+    """Return the f0 code that the top level's ftrim_reset holds."""
+    found = re.findall(r"^\.param\s+ftrim_reset\s*=\s*(\d+)\b", Path(top).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{top}: {len(found)} definitions of ftrim_reset, expected one")
+    code = int(found[0])
+    if not 0 <= code < CODES:
+        raise MeasureError(f"{top}: ftrim_reset {code} is no code of {CODES}")
+    return code
 
 
 class Filter:

@@ -18,8 +18,8 @@ N -160 -320 1700 -320 {lab=TOP}
 N -160 0 1700 0 {lab=LEAD}
 
 T {fixed part} 0 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 60 -240 0 0 {name=CFIX model=cap_cmim spiceprefix=X w=50.12u l=50.12u m=1}
-T {3.78p, sets the bank at code 28
+C {sg13g2_pr/cap_cmim.sym} 60 -240 0 0 {name=CFIX model=cap_cmim spiceprefix=X w=49.85u l=49.85u m=1}
+T {3.73p, sets the bank at code 29
 equal to one 57.7u square at tt} 80 -200 0 0 0.15 0.15 {}
 N 60 -320 60 -270 {lab=TOP}
 N 60 -210 60 0 {lab=LEAD}
@@ -37,10 +37,12 @@ C {lab_pin.sym} 370 -130 0 1 {name=l1 lab=VSS}
 T {wire estimate, 0.25 fF a unit;
 in step with the bit so every off bit
 keeps the same share and carries match} 385 -140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 280 -100 0 0 {name=M0 model=sg13_hv_nmos spiceprefix=X w=2.1u l=0.45u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 -100 0 0 {name=M0 model=sg13_hv_nmos spiceprefix=X w=2.1u l=0.45u ng=2 m=1}
 C {lab_pin.sym} 260 -100 0 0 {name=l2 lab=T0}
 C {lab_pin.sym} 300 -100 0 1 {name=l3 lab=VSS}
-T {one 2.1u finger, ron c
+T {2.1u as two fingers, so its drain
+junction per um, and with it the off bit's
+left-over share, matches the others. ron c
 0.125 ns at ss 85 C.
 minimum l, the oxide
 sees about vdd/2} 260 20 0 0 0.15 0.15 {}

@@ -25,7 +25,7 @@ SAMPLES = 30
 SAMPLED = ("filter_ac", "filter_dc")
 CROSSING_CORNERS = ("ss_3v0_85c", "ff_3v0_85c", "ff_3v0_m40c", "ss_3v0_m40c_rcbcs", "ff_3v6_85c_rcwcs",
                     "sf_3v0_m40c", "fs_3v0_m40c", "sf_3v6_85c", "fs_3v6_85c")
-CROSSED = ("cfoa_dc", "startup", "wake", "filter_ac", "filter_dc")
+CROSSED = ("cfoa_dc", "startup", "wake", "filter_ac", "filter_dc", "trim", "powerup")
 LOGS = ("post.log", "command.log", "run.log")
 FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
@@ -62,6 +62,28 @@ ROWS = (
      "-2 to +2", EXTRACTED, False),
     ("HP gain above the input, 5 pF", "drucfoabiquad", "filter_ac", "hp_peak_5pf_db", 1, "dB", 2, "at most 2",
      EXTRACTED, False),
+    ("f0 at the trimmed code", "drucfoabiquad", "trim", "f0_trim_mhz", 1, "MHz", 3, "4.95 to 5.05", EXTRACTED,
+     True),
+    ("trimmed code", "drucfoabiquad", "trim", "code", 1, "", 0, "", EXTRACTED, False),
+    ("Q at the trimmed code", "drucfoabiquad", "trim", "q_trim", 1, "", 3, "0.62 to 0.85", EXTRACTED, True),
+    ("notch depth at the trimmed code", "drucfoabiquad", "trim", "notch_trim_db", 1, "dB", 1, "at least 26",
+     EXTRACTED, True),
+    ("notch against the BP peak, trimmed", "drucfoabiquad", "trim", "notch_offset_trim_pct", 1, "%", 2,
+     "-2 to +2", EXTRACTED, False),
+    ("LP gain at 25 MHz, AC, trimmed", "drucfoabiquad", "trim", "lp_25mhz_trim_db", 1, "dB", 1, "at most -26",
+     EXTRACTED, True),
+    ("f0 step to the neighbouring codes, trimmed", "drucfoabiquad", "trim", "step_pct", 1, "%", 2, "at most 1.0",
+     EXTRACTED, True),
+    ("codes spare below the trimmed code", "drucfoabiquad", "trim", "spare_low", 1, "", 0, "at least 4",
+     EXTRACTED, True),
+    ("codes spare above the trimmed code", "drucfoabiquad", "trim", "spare_high", 1, "", 0, "at least 4",
+     EXTRACTED, True),
+    ("f0 at code 0", "drucfoabiquad", "trim", "f0_code0_mhz", 1, "MHz", 3, "", EXTRACTED, False),
+    ("f0 at code 63", "drucfoabiquad", "trim", "f0_code63_mhz", 1, "MHz", 3, "", EXTRACTED, False),
+    ("code bits wrong after VDD rises with VDDD at 0 V", "drucfoabiquad", "powerup", "powerup_wrong_bits", 1, "",
+     0, "0", EXTRACTED, True),
+    ("LP settling after an f0 code write, PD low", "drucfoabiquad", "code_write", "code_write_us", 1, "us", 3,
+     "at most 1 (tt)", EXTRACTED, True),
     ("LP gain at 1 MHz, transient", "drucfoabiquad", "tran", "lp_1mhz_db", 1, "dB", 2, "-0.5 to +0.5", EXTRACTED,
      True),
     ("LP gain at 25 MHz, transient", "drucfoabiquad", "tran", "lp_25mhz_db", 1, "dB", 1, "at most -26 (tt)",

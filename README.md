@@ -1,6 +1,6 @@
 # drucfoabiquad
 
-drucfoabiquad is a power-gated, continuous-time universal biquad macro for IHP SG13G2. Four CMOS current-feedback op-amps (CFOAs) form a loop of two integrators and two summers and give low-pass (LP), band-pass (BP), high-pass (HP) and notch (BR) outputs at once, at a 5.0 MHz pole frequency with Q of 0.707. A constant-gm bias feeds the CFOAs, and the PD pin turns the whole macro off between bursts. Every device is sg13_hv MOS, rppd or cap_cmim, for 3.0 to 3.6 V and -40 to 85 C.
+drucfoabiquad is a power-gated, continuous-time universal biquad macro for IHP SG13G2. Four CMOS current-feedback op-amps (CFOAs) form a loop of two integrators and two summers and give low-pass (LP), band-pass (BP), high-pass (HP) and notch (BR) outputs at once, at a 5.0 MHz pole frequency with Q of 0.707. A constant-gm bias feeds the CFOAs, and the PD pin turns the whole macro off between bursts. C1 and C2 each carry a 6-bit capacitor bank on one code, FTRIM0 to FTRIM5 from the chip's 1.2 V core domain, which trims the absolute f0 to within 1% of 5.0 MHz at every corner. Every device is sg13_hv MOS, rppd or cap_cmim, for 3.0 to 3.6 V and -40 to 85 C.
 
 The design absorbs its parasitics instead of fighting them. Each integrator's time constant contains the CFOA's X resistance, the capacitance on its Z node and the loaded gain of its W follower, so the drawn R1, R2, C1 and C2 sit below their nominal values and f0 is centred on the loaded loop. The bias is a beta multiplier on rppd, the same material as R1 and R2, and every follower sits in its own well with its bulk on its source, free of body effect. Rx and the W output resistance therefore track R1 over process and temperature (Rx/R1 stays within 0.102 to 0.109 over the three corners), and f0 follows R1C1. Two replicas of the CFOA input diamond in the bias cell give the summers' Y inputs taps at REF - 3/2 Vos and REF - 4/3 Vos, which null the systematic offset at LP and BR. Lead capacitors across the HP summer's BP and LP resistors cancel most of its lag. The loop nodes drive no pin: each output has its own buffer, a quarter-scale copy of the CFOA's Z to W follower fed from that CFOA's Z node, so a load of up to 5 pF in parallel with 10 kOhm moves neither f0 nor the notch, and in PD the pins float.
 
@@ -23,15 +23,18 @@ The design absorbs its parasitics instead of fighting them. Each integrator's ti
                             CFOA4 notch summer: Y = YSN, X <- r from HP, r from LP, r from BR, W = BR
 
    Z of CFOA1..4 --> outbuf (quarter-scale Z-W follower) --/\/\ 260 Ohm--> pins HP, BP, LP, BR
+
+   FTRIM0..5 (VDDD level) --> levelup x6 (to VDD, powers up in code 28) --> ft0..5 --> capbank C1 and capbank C2
+                             capbank: 3.78 pF fixed + 63 x 42 fF units in binary bits, each bit switched to the lead node
 ```
 
-Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode mirrors that copy both X device currents to Z) followed by an identical diamond from Z to W. Rl is the passive phase lead, an rppd of about 130 Ohm in series with C1 and C2, and Cf a 0.4 pF cap_cmim. All seven summing resistors r are 4 kOhm, R2 is two R1 in series, and C1 equals C2. One CFOA with its PD switches is drawn in Magic and its extracted netlist fills the four slots.
+Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode mirrors that copy both X device currents to Z) followed by an identical diamond from Z to W. Rl is the passive phase lead, an rppd of about 130 Ohm in series with C1 and C2, and Cf a 0.4 pF cap_cmim. All seven summing resistors r are 4 kOhm, R2 is two R1 in series, and C1 equals C2 at every code. At the reset code 28 each bank equals the former 5.0 pF cap_cmim. One CFOA with its PD switches is drawn in Magic and its extracted netlist fills the four slots.
 
 ![Layout of the CFOA leaf, 101 x 82 um](doc/plots/cfoa_layout.png)
 
 ## Results
 
-The main rows of the datasheet's characteristics table. Typ is the figure at tt (3.3 V, 27 C). Min and max are taken over the three corners of `signoff run signoff/drucfoabiquad.toml` (tt; ss at 3.0 V and -40 C with rppd and cap_cmim at their high corner; ff at 3.6 V and 85 C with both at their low corner), over its 30 fixed-seed mismatch samples at tt where the bench has them, and over the nine corner crossings of `make -j4 crossings` (outside CI) where that target runs the bench; the over column says which. The bench column names the bench of the run. The source column says which CFOA it holds: the extracted CFOA (drawn by cells/cfoa/cfoa_layout.tcl, extracted by signoff) in all four slots, with the bias cell and output buffers as schematics with estimated wire loads; the drawn cell alone (`signoff run signoff/cfoa.toml`); or the Verilog-A model against the extracted CFOA, which no other row uses. signoff judges each limit at the three corners and over the samples where the row has them; a limit marked (tt) is judged at tt only.
+The main rows of the datasheet's characteristics table. Typ is the figure at tt (3.3 V, 27 C). Min and max are taken over the three corners of `signoff run signoff/drucfoabiquad.toml` (tt; ss at 3.0 V and -40 C with rppd and cap_cmim at their high corner; ff at 3.6 V and 85 C with both at their low corner), over its 30 fixed-seed mismatch samples at tt where the bench has them, and over the nine corner crossings of `make -j4 crossings` (outside CI) where that target runs the bench; the over column says which. The bench column names the bench of the run. The source column says which CFOA it holds: the extracted CFOA (drawn by cells/cfoa/cfoa_layout.tcl, extracted by signoff) in all four slots, with the bias cell and output buffers as schematics with estimated wire loads; the drawn cell alone (`signoff run signoff/cfoa.toml`); or the Verilog-A model against the extracted CFOA, which no other row uses. signoff judges each limit at the three corners and over the samples where the row has them; a limit marked (tt) is judged at tt only. signoff's own tables (spec/table.md and spec/values.csv of a run) label every figure of signoff/drucfoabiquad.toml "schematic", because the bias cell, the output buffers, the capacitor banks and the level shifters are schematics; the CFOA in those runs is the extracted one in every bench except cfoa_dc.
 
 <!-- results table: made by doc/tables/characteristics.py; edit that script, not the table -->
 | figure | limit | min | typ | max | unit | over | bench | source |
@@ -60,7 +63,7 @@ The drawn CFOA passes DRC with zero errors and matches its schematic in LVS (`si
 
 ![Magnitude of the four outputs at the three corners, extracted CFOA](doc/plots/filter_response.png)
 
-The response plot is drawn by doc/plots/plot_response.py from the filter_ac run folders of the same `signoff run`; the datasheet also holds the CFOA's gain-2 response and the wake transient, drawn by doc/plots/plot_cfoa_gain2.py and doc/plots/plot_wake.py, and the layout plot, drawn by doc/plots/plot_layout.py (`make plots`). The row limits are the specification's. Min and max of a row judged at tt only take in the other corners for information. The project's own rows (notch frequency, X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm, the filter with 5 pF on every output, the outputs in PD and the model's parameters) are in the datasheet. Rows still unmet and parts not yet built stand in `signoff/pending`, which CI prints.
+The response plot is drawn by doc/plots/plot_response.py from the filter_ac run folders of the same `signoff run`; the datasheet also holds the CFOA's gain-2 response and the wake transient, drawn by doc/plots/plot_cfoa_gain2.py and doc/plots/plot_wake.py, the trim curve, drawn by doc/plots/plot_trim.py from the run folders of `make trim-sweep`, and the layout plot, drawn by doc/plots/plot_layout.py (`make plots`). The row limits are the specification's. Min and max of a row judged at tt only take in the other corners for information. The project's own rows (notch frequency, X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm, the filter with 5 pF on every output, the outputs in PD and the model's parameters) are in the datasheet. Rows still unmet and parts not yet built stand in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -70,6 +73,8 @@ The response plot is drawn by doc/plots/plot_response.py from the filter_ac run 
 | LP, BP, HP, BR | output | each drives up to 5 pF in parallel with 10 kOhm through its own buffer; floats in PD (900 to 970 kOhm at 2 MHz over the corners, feedthrough from IN at most -116.9 dB) |
 | VREF | input | mid-rail reference, VDD/2, source impedance at most 50 Ohm |
 | PD | input | high turns every current off |
+| FTRIM0 to FTRIM5 | input | f0 code, VDDD level, binary with FTRIM5 the MSB; higher codes give a lower f0. The macro powers up in code 28, the reset code, until the lines are driven |
+| VDDD | supply | core supply of the code lines' level shifters, 1.08 to 1.32 V, no static current |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 ## Tools and use
@@ -86,23 +91,25 @@ The project needs `signoff`, the project's sign-off command, which judges every 
 | `make tables` | rewrites doc/characteristics.rst and the results table above from the run folders under `RUN` and those of `make crossings` |
 | `make model` | compiles model/cfoa.va into build/model/cfoa.osdi with OpenVAF |
 | `make model-record` | f0 and Q of the model filter over 300 seeded draws, outside CI |
-| `make -j4 crossings` | the shortest benches at the corner crossings, outside CI |
+| `make -j4 crossings` | the shortest benches and the trim search at the corner crossings, outside CI |
+| `make -j3 trim-sweep` | f0 at every trim code at the three corners, outside CI; `make plots` then draws the trim curve |
 | `bash .ci/run` | what CI runs |
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| cells/cfoa, cells/bias, cells/outbuf | the xschem schematic of each leaf, drawn by hand with the reason for each size beside its device, and its symbol |
+| cells/cfoa, cells/bias, cells/outbuf, cells/capbank, cells/levelup | the xschem schematic of each leaf, drawn by hand with the reason for each size beside its device, and its symbol |
 | cells/cfoa/cfoa_layout.tcl | the Magic script that draws the CFOA leaf |
 | cells/kit_rules.py | the project's own LU.b and wide-metal spacing measurement of a GDS |
-| circuit/drucfoabiquad.spice | hand-written top level, with cfoa_wells, which joins the drawn leaf with its four isolbox instances |
+| circuit/drucfoabiquad.spice | hand-written top level, with cfoa_wells, which joins the drawn leaf with its four isolbox instances and the junction diodes of its four source-tied n-wells, and the reset code ftrim_reset |
 | circuit/drucfoabiquad.sym | xschem symbol of the macro, for placing it in a testbench that includes the top level |
 | model/ | the Verilog-A CFOA (cfoa.va), the model bench that fits it at each corner and compares the filter (bench.py, fit.py), and the long record (record.py) |
 | benches/ | ngspice testbenches, one for each bench in the configuration |
 | measure/ | Python measurements run after each bench (f0, Q, notch depth, settling, tone gain, HD3, PD stress) |
-| tests/ | pytest tests of the measurements, the kit-rule script and the isolbox sizes, with planted faults under tests/faults |
+| trim/ | the trim search, a command bench that finds the f0 code nearest 5.0 MHz at each corner, and the sweep of every code |
+| tests/ | pytest tests of the measurements, the trim search, the kit-rule script, the isolbox and well-diode sizes and the reset code's preset ties, with planted faults under tests/faults |
 | signoff/ | the sign-off configurations (drucfoabiquad.toml for the whole macro, cfoa.toml for the drawn cell), the locked limits and the pending list |
-| crossings/ | a configuration of the corner crossings for `make crossings` |
+| crossings/ | configurations of the corner crossings for `make crossings` and of the code sweep for `make trim-sweep` |
 | doc/ | datasheet (with its characteristics table, doc/characteristics.rst), design review and notes on design failures |
 | doc/plots, doc/tables | the scripts that draw the datasheet's plots and write its characteristics table from the run folders, and the plots |
