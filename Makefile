@@ -49,16 +49,20 @@ build/xschem/cfoa_schematic.spice: build/xschem/cfoa.spice
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 all: layout
-layout:
+layout: build/gds/cfoa.gds
+
+# a file target, so that two make commands run side by side draw it once
+LAYOUT_OUT := build/gds/cfoa.gds build/gds/cfoa_nbulay.txt build/gds/cfoa_nwell.txt
+$(LAYOUT_OUT) &: cells/cfoa/cfoa_layout.tcl $(MAGICRC)
 	@mkdir -p build/gds
-	rm -f build/gds/cfoa.gds build/gds/cfoa_nbulay.txt build/gds/cfoa_nwell.txt
+	rm -f $(LAYOUT_OUT)
 	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) cells/cfoa/cfoa_layout.tcl \
 		< /dev/null > build/gds/cfoa_layout.log 2>&1
 	@test -s build/gds/cfoa.gds || { echo "magic wrote no build/gds/cfoa.gds, see build/gds/cfoa_layout.log"; exit 1; }
 	grep '^nbulay ' build/gds/cfoa_layout.log > build/gds/cfoa_nbulay.txt
-	@test `wc -l < build/gds/cfoa_nbulay.txt` -eq 4 || { echo "cfoa_layout.log has no four nbulay lines"; exit 1; }
+	@test `wc -l < build/gds/cfoa_nbulay.txt` -eq 4 || { echo "cfoa_layout.log has no four nbulay lines"; rm -f $(LAYOUT_OUT); exit 1; }
 	grep '^nwell ' build/gds/cfoa_layout.log > build/gds/cfoa_nwell.txt
-	@test `wc -l < build/gds/cfoa_nwell.txt` -eq 4 || { echo "cfoa_layout.log has no four nwell lines"; exit 1; }
+	@test `wc -l < build/gds/cfoa_nwell.txt` -eq 4 || { echo "cfoa_layout.log has no four nwell lines"; rm -f $(LAYOUT_OUT); exit 1; }
 
 # verilog-a cfoa for the model bench
 .PHONY: model

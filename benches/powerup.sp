@@ -40,7 +40,8 @@ save v(vdd) v(reset) v(xf.ft0) v(xf.ft1) v(xf.ft2) v(xf.ft3) v(xf.ft4) v(xf.ft5)
 tran 20n 15u 0 20n
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
-let reset = v(reset)[last]
+* the source is solved, not exact, so its value is rounded to the integer code
+let reset = floor(v(reset)[last] + 0.5)
 
 * code at the switch gates against the reset code, bit by bit
 let bit0 = v(xf.ft0)[last] gt half

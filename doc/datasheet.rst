@@ -100,7 +100,7 @@ Pins
    * - FTRIM0 to FTRIM5
      - input
      - f0 code at VDDD level, FTRIM5 the MSB. A higher code gives a lower
-       f0. Until the lines are driven the macro holds the reset code 28
+       f0. Until the lines are driven the macro holds the reset code 29
    * - VDDD
      - supply
      - core supply of the code lines' level shifters, 1.08 to 1.32 V. It
@@ -169,28 +169,28 @@ the project's budget of 80 mV. A DC-coupled stage after the filter must
 take the LP offset's spread, about 160 mV three sigma from mismatch around a
 systematic part of up to 61 mV, and more at BP and HP. Where that is too
 much, a coupling capacitor or an offset trim downstream is needed; the macro
-itself has no trim.
+itself has no offset trim.
 
 f0 trim
 -------
 
-C1 and C2 are each a capacitor bank, capbank: a fixed 3.78 pF cap_cmim and
+C1 and C2 are each a capacitor bank, capbank: a fixed 3.73 pF cap_cmim and
 a binary bank of 63 equal 42.2 fF cap_cmim units in six bits, every unit its
 own instance. The bottom plates of bit k are switched to the lead node by one
-hv NMOS of 2^k fingers of 2.1 um, so every bit has the same on-resistance
-times capacitance, 0.125 ns at ss, 3.0 V and 85 C, the switches' worst case,
-against the lead's 0.65 ns. An off bit's plates float and keep about 2.6%
-of its capacitance, the same share in every bit, so the code stays monotonic
-and the carries match the other steps. Both banks take one code, so C1
-equals C2 and Q holds at every code. f0 then goes as 1/(C + Cz), from
-about 1.28 times its reset value at code 0 to 0.78 times at code 63, in steps
-of 0.6 to 0.95% of f0.
+hv NMOS of 2^k fingers of 2.1 um (bit 0 two of 1.05 um), so every bit has the
+same on-resistance times capacitance, 0.125 ns at ss, 3.0 V and 85 C, the
+switches' worst case, against the lead's 0.65 ns. An off bit's plates float
+and keep about 2.6% of its capacitance, the same share in every bit, so the
+code stays monotonic and the carries match the other steps. Both banks take
+one code, so C1 equals C2 and Q holds at every code. f0 then goes as
+1/(C + Cz), at tt from 1.30 times its reset value at code 0 to 0.79 times at
+code 63, in steps of 0.63 to 1.0% of f0 at the trimmed codes.
 
 Each code line passes a level shifter, levelup, from VDDD to VDD: a
 cross-coupled hv latch set by hv NMOS whose gates see the core level, with no
 static current. A capacitor from the latch to a preset tie sets the state
 that the shifter takes while VDD rises and VDDD is still off. The ties hold
-the reset code 28, which gives 5.0 MHz at tt, so the macro powers up at its
+the reset code 29, which gives 5.0 MHz at tt, so the macro powers up at its
 untrimmed f0 until the code lines are driven.
 
 .. list-table::
@@ -200,7 +200,7 @@ untrimmed f0 until the code lines are driven.
      - tt
      - ss
      - ff
-   * - untrimmed f0 (code 28)
+   * - untrimmed f0 (code 29)
      - TRIM_F0_RESET
    * - trimmed code
      - TRIM_CODE
@@ -238,8 +238,8 @@ outputs are used. Written with PD low, a code change moves the bottom plates
 of the switched bits between the lead node and their rest level (0.2 to
 1.4 V, which is not VREF), and LP leaves its 1% band for a while. In the
 code_write bench at tt, with IN 200 mV above VREF, LP settles within 1% of its
-final value CODE_WRITE after the code steps from 28 to 0, from 0 to 63 and
-from 63 back to 28. A code written in PD takes effect at wake-up, which then
+final value CODE_WRITE after the code steps from 29 to 0, from 0 to 63 and
+from 63 back to 29. A code written in PD takes effect at wake-up, which then
 settles as given under PD and wake.
 
 The search procedure is: with PD low and a known input, find the code whose

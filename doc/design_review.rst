@@ -410,3 +410,175 @@ the design.
      - low
      - None.
      - CI time of .ci/run.
+
+Review of the extracted design
+------------------------------
+
+The landed design (extracted CFOA in all four slots, bias and output buffers
+as schematics, CI run of main before the trim) was reviewed with short
+simulations that reused CI's corner headers and extracted netlist. E1 is
+recorded here and left for the offset trim that comes with the trim
+register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 22 37
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - E1
+     - tt, 30 samples: LP offset one sigma 53.5 mV, range -76.9 to
+       +118.8 mV against the project's +-80 mV. The shares at LP are about
+       33 mV from the Z mirrors, 28 mV from the YSH tap and 13 mV from
+       CFOA1's own offset. In a current-output mode the same offsets would
+       drive up to about 30 uA into IOUT.
+     - medium
+     - Not built here: an offset trim on the YSH and YSN taps with its code
+       in the trim register, and longer Z mirror devices when the CFOA is
+       next drawn.
+     - lp_offset_mismatch over 30 samples in signoff run, still in the
+       pending list with its attempts.
+   * - E2
+     - Every corner: the source-tied n-wells of the diamond PMOS (X and W,
+       137.5 um2 and 48.4 um each; a and aw, 52.2 um2 and 29.7 um) had no
+       junction in the extracted netlist, about 18 fF missing on X and W
+       and 10 fF on a and aw, and the output buffers' wells none either.
+     - low
+     - A ddnwpsub diode on each of the four wells in cfoa_wells, sized from
+       the drawn wells that the layout script prints (build/gds/
+       cfoa_nwell.txt), and an isolbox used as a diode on each of the two
+       source-tied wells of outbuf.
+     - tests/test_cfoa_wells.py compares the diode sizes with the printed
+       wells. filter_ac before and after the diodes, on the design before
+       the banks: notch 46.7 to 42.6 dB at tt, 43.1 to 40.6 dB at ss,
+       59.1 to 47.3 dB at ff, every row still met; cfoa_gain2 bandwidth
+       178 to 182 MHz.
+   * - E3
+     - Outside CI: the model record drew Rx and Cz uniformly over the
+       corners' range, independent of the rppd draw, losing the Rx to R1
+       tracking.
+     - low
+     - Each draw takes Rx and Cz from one corner's fit, scales Rx with the
+       drawn rppd sheet over that corner's sheet and moves Cz with the
+       drawn cap_cmim; the record and the datasheet say that no CFOA
+       mismatch is drawn.
+     - ``make model-record`` after the signoff run: E3_RECORD.
+   * - E4
+     - Fresh clone, empty HOME: ``make test`` failed two tests that need
+       build/gds/cfoa.gds, and ``make signoff`` built neither the layout
+       nor the model.
+     - medium
+     - test, sim and signoff depend on the netlists, the layout and (sim,
+       signoff) the model; the layout is a file target, so two make
+       commands side by side draw it once.
+     - ``make test`` alone on a fresh clone with an empty HOME: E4_TEST.
+       .ci/run on a clean clone runs the same command first.
+   * - E5
+     - signoff labels every figure of the macro's configuration
+       "schematic", while the CFOA in those runs is extracted.
+     - low
+     - Stated in the README and the datasheet's Characteristics.
+     - None; it resolves once every listed leaf is drawn.
+
+Review of the revision for trim
+-------------------------------
+
+The plan's revision for trim, logic and modes was reviewed before design
+work (M1 to M9); the trim (M1, M2, M5, M6, M7) is built here, and M3, M4,
+M8 and M9 come with the modes and the register. The first cut of the trim
+was then reviewed with short simulations of a copy of the design (T1 to
+T3). Trim figures at tt, ss and ff come from the trim bench of ``signoff run
+signoff/drucfoabiquad.toml``, those at the crossings from ``make crossings``
+(trim bench of crossings/crossings.toml, VDDD at 1.08 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 22 37
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - M1
+     - With one code for both banks f0 goes as 1/(C + Cz); an 80 fF step
+       moves f0 by 1.2 to 2.0%.
+     - high
+     - 6-bit banks of 42.2 fF units, one step 0.6 to 1.0% of f0.
+     - trim bench, step_pct at most 1.0: 0.80 / 0.97 / 0.65% at tt / ss /
+       ff, met. Crossings: 0.63 to 0.97%, and 1.004% at ss, 3.0 V, 85 C,
+       a miss (doc/notes, Trim range at the crossings).
+   * - M2
+     - The 5-bit range was centred on the reset code, but the need is
+       lopsided; bcs passives at -40 C need 1.24 times the capacitance.
+     - high
+     - 6-bit banks, fixed part 3.73 pF, reset code 29 (5.0 MHz at tt), at
+       least four codes spare at each end.
+     - trim bench: codes 29 / 8 / 57, spares 29 and 34 / 8 and 55 / 57 and
+       6 at tt / ss / ff, met. Crossings: spare_low 4 at ss, 3.0 V, 85 C
+       (code 4), spare_high 4 at ss, 3.0 V, -40 C with bcs passives (code
+       59), and 2 at ff, 3.0 V, -40 C (code 61), a miss. Six bits with a 1%
+       step allow an f0 ratio of about 1.55 between the slowest and the
+       fastest crossing, and the crossings need 1.554; recorded with its
+       three attempts in the pending list.
+   * - M5
+     - VDD ramps while VDDD is 0 V: the shifters' latches settle by
+       mismatch, so the code is anything from 0 to 63.
+     - medium
+     - Each levelup has a capacitor from its latch to a preset tie, and the
+       ties hold the reset code's bits.
+     - powerup bench (VDD in 10 us, VDDD at 0 V): code 29 and no wrong bit
+       at tt, ss, ff and every crossing (POWERUP_X). tests/test_reset_code.py
+       checks the ties against ftrim_reset, and the planted fault
+       preset_tie_swapped is caught by powerup_code.
+   * - M6
+     - An off bit's bottom plate rests at 0.2 to 1.4 V, not VREF; switching
+       the MSB with PD low puts a step on BP and LP.
+     - low
+     - A settling budget for code writes, and the datasheet's write
+       procedure (write in PD, or wait the settling time).
+     - code_write bench at tt: LP within 1% after 0.080 us (code 29 to 0),
+       0.310 us (0 to 63) and 0.099 us (63 to 29).
+   * - M7
+     - The switches' worst on-resistance is at ss, 3.0 V, 85 C; sized cold,
+       the MSB's Ron C reaches 36% of the lead.
+     - low
+     - Switches of 2^k fingers of 2.1 um (bit 0 two of 1.05 um) at L 0.45 um,
+       sized at ss, 3.0 V,
+       85 C: Ron C 0.125 ns in every bit, 0.137 ns with wcs capacitors,
+       about 17.5% of the lead there.
+     - trim bench at the crossing ss, 3.0 V, 85 C: f0 5.015 MHz, Q 0.698,
+       notch 48.4 dB at -1.81% from f0, met.
+   * - T1
+     - The first cut's range had no margin: at ss, 3.0 V, 85 C the search
+       chose code 3 (spare 3, step 1.014%, notch offset -1.81%), at bcs
+       -40 C code 58.
+     - high
+     - Fixed part one unit smaller (3.78 to 3.73 pF) and reset code 29.
+       Both ends then sit at their limit; see M1 and M2 for what is still
+       missed.
+     - trim bench at every crossing, as under M1 and M2.
+   * - T2
+     - Carry steps: an off bit keeps a share of its capacitance that fell
+       from 11% of bit 0 to 5% of bit 5, so at ss the step from 7 to 8 was
+       1.09 units and the trimmed step 1.01%.
+     - medium
+     - Bottom-plate wire estimates of 0.25 fF a unit and bit 0's switch of
+       two fingers, so every bit keeps the same share (doc/notes, Trim
+       bank carries).
+     - trim bench at ss: 0.97% at code 8; ``make trim-sweep``: SWEEP_RESULT.
+   * - T3
+     - crossings/sweep.toml printed the sweep without judging it, so a
+       non-monotonic code could pass unseen.
+     - low
+     - A row on the sweep's count of rises (at most 0), and the trim rows
+       in crossings/crossings.toml.
+     - ``make trim-sweep``: SWEEP_RESULT.
+
+The trim review found no fault in the shifters' writes at VDDD 1.08 V and
+-40 C, in power-up ramps from 10 us to 10 ms, in VDDD rising before VDD, in
+the PD current with the shifters at ff (0.0082 uA), or in the trim search's
+bisection.

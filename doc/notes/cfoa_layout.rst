@@ -60,3 +60,20 @@ are no substrate ties, because the nBuLay ring separates them from the
 substrate. Without ties in the diamond row, N+ of XM3W lay 19.7 um from the
 nearest tie against the 20 um of LU.b. Three VSS tap strips now stand between
 the wells of that row, one on the axis, and the worst distance is 11.5 um.
+
+Source-tied n-well junctions
+----------------------------
+
+The kit's extraction gives NWell no area capacitance, and the extracted CFOA
+carried no junction for the four wells tied to a PMOS source (a and aw,
+52.17 um2 and 29.68 um each; X and W, 137.53 um2 and 48.4 um each), about
+18 fF missing on X and W and 10 fF on a and aw. The layout script now prints
+each such well as ``nwell NET area perim``, ``make layout`` keeps those lines
+in build/gds/cfoa_nwell.txt, and cfoa_wells in the top level adds one
+ddnwpsub diode per well with those sizes. tests/test_cfoa_wells.py compares
+the two, as it does the nBuLay boxes. The wells a and aw are internal to the
+drawn leaf, so the diodes reach them by the flattened names xcore.a and
+xcore.aw, which ngspice gives the leaf's nodes inside the cfoa_wells
+instance; the test checks that both names exist in the extracted netlist.
+The output buffer's two source-tied wells got the same diodes in its
+schematic (isolbox used as a diode, its isosub tied to the well).

@@ -22,10 +22,11 @@ Fix
 ---
 
 The bottom-plate wire of a bit spans its units, so its estimate now scales
-with them, 0.25 fF a unit (0.25 to 8 fF). Every bit then keeps the same
-share, about 2.6% at ss, and the effective unit is 44.8 to 45.2 fF across
-the bits. The carries come out at 1.01 units (7 to 8) and 0.99 units (31 to
-32), and the trim search at ss gives a step of 0.95% at code 7. The fixed
-cap_cmim was left as it was, because the change moved f0 at tt by less than
-0.1%. A layout of the bank must keep each bit's bottom-plate wire in
-proportion to its units.
+with them, 0.25 fF a unit (0.25 to 8 fF), and bit 0's switch is two fingers
+of 1.05 um, so that its drain junction is in step with the other bits'.
+Every bit then keeps the same share, about 2.6% at ss, and the effective
+unit is 45.17 to 45.23 fF across the bits at ss. The carries come out at
+1.00 units (7 to 8) and 0.98 units (31 to 32). The fixed part was changed
+afterwards for the range (Trim range at the crossings), and the trim search
+at ss now gives a step of 0.97% at code 8. A layout of the bank must keep
+each bit's bottom-plate wire in proportion to its units.

@@ -24,11 +24,11 @@ The design absorbs its parasitics instead of fighting them. Each integrator's ti
 
    Z of CFOA1..4 --> outbuf (quarter-scale Z-W follower) --/\/\ 260 Ohm--> pins HP, BP, LP, BR
 
-   FTRIM0..5 (VDDD level) --> levelup x6 (to VDD, powers up in code 28) --> ft0..5 --> capbank C1 and capbank C2
-                             capbank: 3.78 pF fixed + 63 x 42 fF units in binary bits, each bit switched to the lead node
+   FTRIM0..5 (VDDD level) --> levelup x6 (to VDD, powers up in code 29) --> ft0..5 --> capbank C1 and capbank C2
+                             capbank: 3.73 pF fixed + 63 x 42 fF units in binary bits, each bit switched to the lead node
 ```
 
-Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode mirrors that copy both X device currents to Z) followed by an identical diamond from Z to W. Rl is the passive phase lead, an rppd of about 130 Ohm in series with C1 and C2, and Cf a 0.4 pF cap_cmim. All seven summing resistors r are 4 kOhm, R2 is two R1 in series, and C1 equals C2 at every code. At the reset code 28 each bank equals the former 5.0 pF cap_cmim. One CFOA with its PD switches is drawn in Magic and its extracted netlist fills the four slots.
+Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode mirrors that copy both X device currents to Z) followed by an identical diamond from Z to W. Rl is the passive phase lead, an rppd of about 130 Ohm in series with C1 and C2, and Cf a 0.4 pF cap_cmim. All seven summing resistors r are 4 kOhm, R2 is two R1 in series, and C1 equals C2 at every code. At the reset code 29 each bank equals the former 5.0 pF cap_cmim. One CFOA with its PD switches is drawn in Magic and its extracted netlist fills the four slots.
 
 ![Layout of the CFOA leaf, 101 x 82 um](doc/plots/cfoa_layout.png)
 
@@ -73,7 +73,7 @@ The response plot is drawn by doc/plots/plot_response.py from the filter_ac run 
 | LP, BP, HP, BR | output | each drives up to 5 pF in parallel with 10 kOhm through its own buffer; floats in PD (900 to 970 kOhm at 2 MHz over the corners, feedthrough from IN at most -116.9 dB) |
 | VREF | input | mid-rail reference, VDD/2, source impedance at most 50 Ohm |
 | PD | input | high turns every current off |
-| FTRIM0 to FTRIM5 | input | f0 code, VDDD level, binary with FTRIM5 the MSB; higher codes give a lower f0. The macro powers up in code 28, the reset code, until the lines are driven |
+| FTRIM0 to FTRIM5 | input | f0 code, VDDD level, binary with FTRIM5 the MSB; higher codes give a lower f0. The macro powers up in code 29, the reset code, until the lines are driven |
 | VDDD | supply | core supply of the code lines' level shifters, 1.08 to 1.32 V, no static current |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
