@@ -262,7 +262,8 @@ have them, over the samples; the crossings run outside CI and are described
 below. A limit marked (tt) is judged at tt only, and its min and max take in
 ss and ff for information. Every other min or max outside its limit is named
 in the pending list: the LP offset over the samples, the CFOA's Y to X
-offset and the NMOS X device margin at one crossing.
+offset, the NMOS X device margin at one crossing, and the trim step and the
+spare codes at the two crossings that bound the trim range.
 
 The source column says which CFOA the bench holds. "extracted CFOA" is the
 drawn CFOA's extracted netlist in all four slots, with the bias cell and the
@@ -527,29 +528,100 @@ model bench then fits b = 2.006 at tt, outside the project's row of 0.9 to
 
 ``make model-record`` runs the model filter over 300 draws with a fixed seed
 (20240611), outside CI. Each draw takes the model parameters of one of the
-three corners above, an rppd sheet resistance and a cap_cmim area
-capacitance drawn with 3.3% one sigma, and Rx and Cz drawn evenly across
-their range over the corners. Over the 300 draws f0 spans 4.398 to
-5.647 MHz, f0_norm 4.826 to 5.166 MHz (median 4.991 MHz) and Q 0.694 to
-0.708, so no draw falls outside the bp_f0 or bp_q window. The run wrote
+three corners above with that corner's MOS models, supply and temperature,
+and draws the global rppd sheet resistance and cap_cmim area capacitance
+with 3.3% one sigma; every resistor and capacitor of the filter also takes
+its own mismatch from the kit's mismatch models. Rx is scaled by the drawn
+rppd sheet resistance over the corner's own, so it tracks R1 as in the
+circuit, and the compensation cap_cmim inside Cz moves with the drawn area
+capacitance. The CFOAs carry no mismatch in the record. Over the 300 draws,
+with both banks at the reset code, f0 spans 4.349 to 5.668 MHz, f0_norm
+4.889 to 5.105 MHz (median 4.992 MHz) and Q 0.692 to 0.707, so no draw
+falls outside the bp_f0 or bp_q window. The run wrote
 build/model_record/summary.md from the model bench's logs of one
 ``signoff sim`` run a corner.
 
 Corner crossings
 ----------------
 
-``make -j4 crossings`` runs the CFOA, start-up, wake, AC and DC testbenches
-with the extracted CFOA at ss and ff at 3.0 V and 85 C, ff at 3.0 V and
--40 C, ss at 3.0 V and -40 C with low passives, ff at 3.6 V and 85 C with
-high passives, and sf and fs at 3.0 V, -40 C and at 3.6 V, 85 C. Every
-crossing starts up and wakes within 0.41 us. f0_norm stays between 4.905 and
-5.036 MHz (4.903 to 5.034 MHz without the output loads, 4.801 to 4.946 MHz
-with 5 pF on every output), Q between 0.698 and 0.701 (0.730 to 0.745 with
-5 pF), the notch at 44.3 dB or deeper (35.7 dB with VREF at 0 Ohm) and within
--1.46 to -0.95% of the band-pass peak (-1.69 to -1.11% with VREF at 0 Ohm,
-+0.63 to +1.44% with 5 pF). The LP offset stays within -44.8 to +61.3 mV;
-BP and HP reach -114 and +113 mV in the skewed lots, where each CFOA's own
-offset is near 110 mV. Rx over R1 stays within 0.100 to 0.114.
+``make -j4 crossings`` runs the CFOA, start-up, wake, AC, DC, trim and
+power-up testbenches with the extracted CFOA and the core supply at 1.08 V
+at ss and ff at 3.0 V and 85 C, ff at 3.0 V and -40 C, ss at 3.0 V and
+-40 C with low passives, ff at 3.6 V and 85 C with high passives, and sf and
+fs at 3.0 V, -40 C and at 3.6 V, 85 C, all but the trim bench at the reset
+code. Every crossing starts up and wakes within 0.41 us and powers up in
+the reset code. f0_norm stays between 4.906 and 5.039 MHz (4.905 to
+5.037 MHz without the output loads, 4.803 to 4.948 MHz with 5 pF on every
+output), Q between 0.696 and 0.699 (0.728 to 0.742 with 5 pF), the notch at
+40.9 dB or deeper (34.3 dB with VREF at 0 Ohm) and within -1.39 to -0.91%
+of the band-pass peak (-1.61 to -1.05% with VREF at 0 Ohm, +0.72 to +1.50%
+with 5 pF). The LP offset stays within -44.8 to +61.3 mV; BP and HP reach
+-106 and +113 mV in the skewed lots, where each CFOA's own offset is near
+110 mV. Rx over R1 stays within 0.100 to 0.114.
+
+The trim search reaches 4.981 to 5.016 MHz at every crossing, with Q 0.696
+to 0.699, the notch at 39.3 dB or deeper and within -1.81 to -0.53% of f0,
+and LP at 25 MHz at -32.5 dB or lower. Two of the plan's trim figures are
+missed at the crossings that bound the range: at ss, 3.0 V, 85 C with wcs
+passives the search chooses code 4 with a step of 1.004% (limit 1.0%), and
+at ff, 3.0 V, -40 C with bcs passives code 61, two codes spare above
+(four asked for). f0 at one code differs 1.554 times between these two
+crossings, and six bits with a 1% step and four spare codes at each end
+allow about 1.55. Both misses are in the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - code
+     - f0 (MHz)
+     - step (%)
+     - spare below, above
+   * - ss, 3.0 V, 85 C, wcs passives
+     - 4
+     - 5.015
+     - 1.004
+     - 4, 59
+   * - ff, 3.0 V, 85 C, bcs passives
+     - 55
+     - 4.990
+     - 0.657
+     - 55, 8
+   * - ff, 3.0 V, -40 C, bcs passives
+     - 61
+     - 4.998
+     - 0.632
+     - 61, 2
+   * - ss, 3.0 V, -40 C, bcs passives
+     - 59
+     - 4.996
+     - 0.640
+     - 59, 4
+   * - ff, 3.6 V, 85 C, wcs passives
+     - 7
+     - 5.000
+     - 0.967
+     - 7, 56
+   * - sf, 3.0 V, -40 C
+     - 31
+     - 4.995
+     - 0.784
+     - 31, 32
+   * - fs, 3.0 V, -40 C
+     - 31
+     - 4.981
+     - 0.784
+     - 31, 32
+   * - sf, 3.6 V, 85 C
+     - 28
+     - 4.996
+     - 0.805
+     - 28, 35
+   * - fs, 3.6 V, 85 C
+     - 27
+     - 5.016
+     - 0.808
+     - 27, 36
 
 One of the project's own CFOA rows is missed there, in a lone CFOA of the
 cfoa_dc testbench: at fs, 3.0 V, -40 C the NMOS X device keeps only 46 mV of
@@ -559,6 +631,6 @@ near VREF by the taps, and the integrators' X nodes by R1 and R2; the filter
 at that crossing meets every row above. The miss is in the pending list, and
 so is the CFOA's Y to X offset (-115 to +110 mV over the crossings against
 the project's 10 mV). These figures come from one run of
-``make -j4 crossings`` on the present circuit, with the output buffers and
-R1 of 24.9 um. The crossings are not part of CI; their run folders under
-build/crossings feed the characteristics table.
+``make -j4 crossings`` on the present circuit, with the capacitor banks,
+the level shifters and the well diodes. The crossings are not part of CI;
+their run folders under build/crossings feed the characteristics table.

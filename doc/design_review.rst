@@ -465,7 +465,9 @@ register.
        drawn rppd sheet over that corner's sheet and moves Cz with the
        drawn cap_cmim; the record and the datasheet say that no CFOA
        mismatch is drawn.
-     - ``make model-record`` after the signoff run: E3_RECORD.
+     - ``make model-record`` after the signoff run, 300 draws: f0_norm 4.889
+       to 5.105 MHz (median 4.992 MHz), Q 0.692 to 0.707, no draw outside
+       the bp_f0 or bp_q window.
    * - E4
      - Fresh clone, empty HOME: ``make test`` failed two tests that need
        build/gds/cfoa.gds, and ``make signoff`` built neither the layout

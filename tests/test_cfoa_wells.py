@@ -14,30 +14,27 @@ AREA = re.compile(r"\bab\s*=\s*([0-9.eE+-]+)p\b")
 PERIMETER = re.compile(r"\bpb\s*=\s*([0-9.eE+-]+)u\b")
 
 
-def read_nbulay(path):
-    """Return {net: (w_um, l_um)} from the lines 'nbulay NET w_um l_um' that the layout script prints."""
-    boxes = {}
+def read_printed(path, word):
+    """Return {net: (a, b)} from the lines 'WORD NET a b' that the layout script prints."""
+    sizes = {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if not words:
             continue
-        assert len(words) == 4 and words[0] == "nbulay", f"{path}: cannot read '{line}'"
-        assert words[1] not in boxes, f"{path}: two boxes on {words[1]}"
-        boxes[words[1]] = (float(words[2]), float(words[3]))
-    return boxes
+        assert len(words) == 4 and words[0] == word, f"{path}: cannot read '{line}'"
+        assert words[1] not in sizes, f"{path}: two {word} lines on {words[1]}"
+        sizes[words[1]] = (float(words[2]), float(words[3]))
+    return sizes
+
+
+def read_nbulay(path):
+    """Return {net: (w_um, l_um)} from the lines 'nbulay NET w_um l_um'."""
+    return read_printed(path, "nbulay")
 
 
 def read_nwells(path):
-    """Return {net: (area_um2, perimeter_um)} from the lines 'nwell NET area_um2 perimeter_um' that the layout script prints."""
-    wells = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        assert len(words) == 4 and words[0] == "nwell", f"{path}: cannot read '{line}'"
-        assert words[1] not in wells, f"{path}: two wells on {words[1]}"
-        wells[words[1]] = (float(words[2]), float(words[3]))
-    return wells
+    """Return {net: (area_um2, perimeter_um)} from the lines 'nwell NET area_um2 perimeter_um'."""
+    return read_printed(path, "nwell")
 
 
 def cfoa_wells_lines(path):
