@@ -15,161 +15,278 @@
      - source
    * - f0_norm, BP peak times R1C1(corner)/R1C1(tt)
      - 4.7 to 5.3
-     - 4.905
-     - 4.993
-     - 5.091
+     - 4.906
+     - 4.995
+     - 5.051
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0, not normalised
      -
-     - 4.015
-     - 4.993
-     - 6.259
+     - 4.020
+     - 4.996
+     - 6.256
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - Q
      - 0.62 to 0.85
-     - 0.692
-     - 0.699
-     - 0.710
+     - 0.687
+     - 0.697
+     - 0.706
      -
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - BP peak gain into 10 kOhm
      -
-     - -0.67
-     - -0.49
-     - -0.34
+     - -0.70
+     - -0.52
+     - -0.36
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch depth
      - at least 26
-     - 43.1
-     - 46.7
-     - 59.1
+     - 40.5
+     - 42.4
+     - 47.0
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch against the BP peak frequency
      - -2 to +2
-     - -1.46
-     - -1.13
-     - -0.79
+     - -1.64
+     - -1.08
+     - -0.27
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - the same with VREF at 0 Ohm
      - -2 to +2
-     - -1.69
-     - -1.29
-     - -0.96
+     - -1.79
+     - -1.23
+     - -0.44
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch depth with VREF at 0 Ohm
      - at least 26
-     - 35.4
-     - 36.5
-     - 37.6
+     - 34.3
+     - 34.9
+     - 35.6
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0_norm with VREF at 0 Ohm
      - 4.7 to 5.3
-     - 4.889
-     - 4.974
-     - 5.071
+     - 4.890
+     - 4.976
+     - 5.031
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0_norm without output loads
      - 4.7 to 5.3
-     - 4.903
-     - 4.991
-     - 5.089
+     - 4.905
+     - 4.994
+     - 5.050
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - Q without output loads
      - 0.62 to 0.85
-     - 0.692
-     - 0.699
-     - 0.711
+     - 0.688
+     - 0.697
+     - 0.707
      -
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - HP gain above the input, 1 pF
      -
-     - 0.20
-     - 0.37
-     - 0.54
+     - 0.19
+     - 0.36
+     - 0.53
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0_norm, 5 pF and 10 kOhm on every output
      - 4.7 to 5.3
-     - 4.801
-     - 4.886
-     - 4.971
+     - 4.803
+     - 4.887
+     - 4.948
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - Q, 5 pF
      - 0.62 to 0.85
-     - 0.728
-     - 0.736
-     - 0.748
+     - 0.726
+     - 0.734
+     - 0.745
      -
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch depth, 5 pF
      - at least 26
-     - 43.3
-     - 46.9
-     - 59.3
+     - 40.7
+     - 42.6
+     - 47.2
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch against the BP peak, 5 pF
      - -2 to +2
-     - 0.63
-     - 1.04
-     - 1.44
+     - 0.46
+     - 1.11
+     - 2.01
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - HP gain above the input, 5 pF
      - at most 2
-     - -0.62
-     - -0.52
-     - -0.43
+     - -0.70
+     - -0.54
+     - -0.34
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
+   * - f0 at the trimmed code
+     - 4.95 to 5.05
+     - 4.981
+     - 4.996
+     - 5.017
+     - MHz
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - trimmed code
+     -
+     - 4
+     - 29
+     - 61
+     -
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - Q at the trimmed code
+     - 0.62 to 0.85
+     - 0.696
+     - 0.697
+     - 0.699
+     -
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - notch depth at the trimmed code
+     - at least 26
+     - 39.3
+     - 42.4
+     - 48.6
+     - dB
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - notch against the BP peak, trimmed
+     - -2 to +2
+     - -1.81
+     - -1.08
+     - -0.53
+     - %
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - LP gain at 25 MHz, AC, trimmed
+     - at most -26
+     - -34.0
+     - -33.3
+     - -32.5
+     - dB
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - f0 step to the neighbouring codes, trimmed
+     - at most 1.0
+     - 0.632
+     - 0.796
+     - 1.004
+     - %
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - codes spare below the trimmed code
+     - at least 4
+     - 4
+     - 29
+     - 61
+     -
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - codes spare above the trimmed code
+     - at least 4
+     - 2
+     - 34
+     - 59
+     -
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - f0 at code 0
+     -
+     - 5.222
+     - 6.483
+     - 8.118
+     - MHz
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - f0 at code 63
+     -
+     - 3.168
+     - 3.939
+     - 4.936
+     - MHz
+     - 3 corners, 9 crossings
+     - trim, crossings
+     - extracted CFOA
+   * - code bits wrong after VDD rises with VDDD at 0 V
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - 3 corners, 9 crossings
+     - powerup, crossings
+     - extracted CFOA
+   * - LP settling after an f0 code write, PD low
+     - at most 1 (tt)
+     - 0.310
+     - 0.310
+     - 0.310
+     - us
+     - tt only
+     - code_write
+     - extracted CFOA
    * - LP gain at 1 MHz, transient
      - -0.5 to +0.5
      - -0.09
-     - 0.02
+     - 0.01
      - 0.11
      - dB
      - 3 corners
@@ -177,27 +294,27 @@
      - extracted CFOA
    * - LP gain at 25 MHz, transient
      - at most -26 (tt)
-     - -38.9
-     - -33.6
-     - -28.3
+     - -38.3
+     - -33.3
+     - -28.2
      - dB
      - 3 corners
      - tran
      - extracted CFOA
    * - LP HD3, 0.6 Vpp at 500 kHz
      - at most -55 (stretch, tt)
-     - -79.3
-     - -79.3
-     - -79.3
+     - -78.9
+     - -78.9
+     - -78.9
      - dBc
      - tt only
      - hd3
      - extracted CFOA
    * - CFOA bandwidth at gain 2, 4 kOhm feedback
      - at least 60
-     - 142.6
-     - 178.0
-     - 222.6
+     - 146.3
+     - 181.8
+     - 225.5
      - MHz
      - 3 corners
      - cfoa_gain2
@@ -206,16 +323,16 @@
      - at most 2
      - 0
      - 0
-     - 0
+     - 0.05
      - dB
      - 3 corners
      - cfoa_gain2
      - extracted CFOA
    * - drawn CFOA cell alone, bandwidth at gain 2
      - at least 60
-     - 142.6
-     - 178.0
-     - 222.6
+     - 146.3
+     - 181.8
+     - 225.5
      - MHz
      - 3 corners
      - cfoa_cell_gain2
@@ -223,8 +340,8 @@
    * - wake, LP within 1% of its step
      - at most 1
      - 0.262
-     - 0.326
-     - 0.465
+     - 0.327
+     - 0.462
      - us
      - 3 corners, 9 crossings
      - wake, crossings
@@ -242,7 +359,7 @@
      - at most 1000
      - 0.59
      - 0.98
-     - 7.64
+     - 8.13
      - nA
      - 3 corners
      - supply
@@ -251,16 +368,16 @@
      -
      - 0.65
      - 0.94
-     - 10.32
+     - 10.82
      - nA
      - 3 corners
      - supply
      - extracted CFOA
    * - PD supply current, IN at VDD
      -
-     - 0.28
-     - 0.31
-     - 5.14
+     - 0.21
+     - 0.26
+     - 5.57
      - nA
      - 3 corners
      - supply
@@ -285,9 +402,9 @@
      - extracted CFOA
    * - LP DC offset, IN at VREF
      - -80 to +80
-     - -76.9
+     - -84.6
      - 7.9
-     - 118.8
+     - 97.5
      - mV
      - 3 corners, 30 samples, 9 crossings
      - filter_dc, crossings
@@ -312,9 +429,9 @@
      - extracted CFOA
    * - BR DC offset
      -
-     - -79.8
+     - -85.6
      - -8.0
-     - 47.7
+     - 87.7
      - mV
      - 3 corners, 30 samples, 9 crossings
      - filter_dc, crossings
@@ -330,7 +447,7 @@
      - extracted CFOA
    * - HP feedthrough from IN in PD
      - at most -60
-     - -117.2
+     - -117.3
      - -117.2
      - -117.0
      - dB
@@ -339,18 +456,18 @@
      - extracted CFOA
    * - LP pin impedance in PD at 2 MHz
      - at least 100
-     - 959
-     - 959
-     - 970
+     - 721
+     - 721
+     - 735
      - kOhm
      - 3 corners
      - pd_outputs
      - extracted CFOA
    * - HP pin impedance in PD at 2 MHz
      - at least 100
-     - 904
-     - 930
-     - 970
+     - 708
+     - 712
+     - 735
      - kOhm
      - 3 corners
      - pd_outputs
@@ -411,9 +528,9 @@
      - schematic CFOA
    * - LP difference, model against transistors, 0.1 to 10 MHz
      - at most 0.5
-     - 0.055
-     - 0.068
-     - 0.087
+     - 0.039
+     - 0.053
+     - 0.073
      - dB
      - 3 corners
      - model

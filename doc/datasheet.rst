@@ -119,7 +119,7 @@ The outputs are referred to VREF, but the VREF pin is not a common-mode node.
 R1, R2, C1 and C2 return their signal currents into it, so its source
 impedance enters the filter. At 50 Ohm f0 is about 0.4% higher than at
 0 Ohm. Over the three corners the notch seen against the external mid-rail
-source is 43.1 dB or deeper with 50 Ohm and 35.7 dB or deeper with 0 Ohm.
+source is 40.5 dB or deeper with 50 Ohm and 34.5 dB or deeper with 0 Ohm.
 The source impedance must not exceed 50 Ohm. VREF must be able to sink and
 source the signal currents of R1, R2, C1 and C2 (tens of uA at the peak of
 a 100 mV signal) at a low impedance across the filter's band, so a resistive
@@ -164,7 +164,7 @@ The outputs carry a DC offset against VREF. Its systematic part is within
 -27.1 to +36.2 mV at LP and within +-44.4 mV at BP and HP over the three
 corners, and within -44.8 to +61.3 mV at LP and +-114 mV at BP and HP over
 the crossings (DC offsets below). Over 30 mismatch samples at tt the LP
-offset has 52.6 mV one sigma and spans -76.9 to +118.8 mV, 3 samples outside
+offset has 51.3 mV one sigma and spans -84.6 to +97.5 mV, 3 samples outside
 the project's budget of 80 mV. A DC-coupled stage after the filter must
 take the LP offset's spread, about 160 mV three sigma from mismatch around a
 systematic part of up to 61 mV, and more at BP and HP. Where that is too
@@ -201,27 +201,46 @@ untrimmed f0 until the code lines are driven.
      - ss
      - ff
    * - untrimmed f0 (code 29)
-     - TRIM_F0_RESET
+     - 4.996 MHz
+     - 4.182 MHz
+     - 6.106 MHz
    * - trimmed code
-     - TRIM_CODE
+     - 29
+     - 8
+     - 57
    * - f0 at the trimmed code
-     - TRIM_F0
+     - 4.996 MHz
+     - 5.017 MHz
+     - 5.001 MHz
    * - Q at the trimmed code
-     - TRIM_Q
-   * - notch depth at the trimmed code
-     - TRIM_NOTCH
+     - 0.697
+     - 0.699
+     - 0.696
+   * - notch depth at the trimmed code, and its offset from f0
+     - 42.4 dB at -1.08%
+     - 44.8 dB at -1.40%
+     - 41.7 dB at -0.85%
    * - f0 step to the neighbouring codes
-     - TRIM_STEP
+     - 0.80%
+     - 0.97%
+     - 0.65%
    * - codes spare below and above
-     - TRIM_SPARE
+     - 29, 34
+     - 8, 55
+     - 57, 6
    * - f0 at code 0 and at code 63
-     - TRIM_RANGE
+     - 6.483, 3.939 MHz
+     - 5.431, 3.296 MHz
+     - 7.921, 4.816 MHz
 
 These come from the trim bench of ``signoff run signoff/drucfoabiquad.toml``
-with the extracted CFOA. The bench searches the code nearest 5.0 MHz by
+with the extracted CFOA, the untrimmed f0 from its filter_ac bench. The
+trim bench searches the code nearest 5.0 MHz by
 bisection with short AC sweeps around the band-pass peak, then runs the whole
 response at that code. The code curve below comes from ``make trim-sweep``,
-which sweeps all 64 codes at each corner.
+which sweeps all 64 codes at each corner: f0 falls at every code at tt, ss
+and ff, and the largest step is 1.02%, from code 0 to code 1, below every
+code that the search chooses.
 
 .. figure:: plots/trim_curve.png
    :width: 70%
@@ -238,7 +257,7 @@ outputs are used. Written with PD low, a code change moves the bottom plates
 of the switched bits between the lead node and their rest level (0.2 to
 1.4 V, which is not VREF), and LP leaves its 1% band for a while. In the
 code_write bench at tt, with IN 200 mV above VREF, LP settles within 1% of its
-final value CODE_WRITE after the code steps from 29 to 0, from 0 to 63 and
+final value 0.080 us, 0.310 us and 0.099 us after the code steps from 29 to 0, from 0 to 63 and
 from 63 back to 29. A code written in PD takes effect at wake-up, which then
 settles as given under PD and wake.
 
@@ -387,8 +406,8 @@ DC offsets
 
 From the filter_dc testbench in the same run, extracted CFOA. Each buffer
 copies its CFOA's W stage, so a pin sits within a few mV of its loop node.
-Over 30 mismatch samples at tt the LP offset spans -76.9 to +118.8 mV
-(52.6 mV one sigma), and 3 samples lie outside the project's own budget of
+Over 30 mismatch samples at tt the LP offset spans -84.6 to +97.5 mV
+(51.3 mV one sigma), and 3 samples lie outside the project's own budget of
 80 mV (see the pending list).
 
 Power-down

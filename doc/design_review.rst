@@ -476,8 +476,10 @@ register.
      - test, sim and signoff depend on the netlists, the layout and (sim,
        signoff) the model; the layout is a file target, so two make
        commands side by side draw it once.
-     - ``make test`` alone on a fresh clone with an empty HOME: E4_TEST.
-       .ci/run on a clean clone runs the same command first.
+     - ``make test`` alone on a fresh clone with an empty HOME: 194 passed;
+       then ``make signoff CONFIG=signoff/cfoa.toml`` alone on a fresh clone
+       with an empty HOME: SIGNOFF PASS. .ci/run on a clean clone runs the
+       test command first.
    * - E5
      - signoff labels every figure of the macro's configuration
        "schematic", while the CFOA in those runs is extracted.
@@ -533,7 +535,8 @@ signoff/drucfoabiquad.toml``, those at the crossings from ``make crossings``
      - Each levelup has a capacitor from its latch to a preset tie, and the
        ties hold the reset code's bits.
      - powerup bench (VDD in 10 us, VDDD at 0 V): code 29 and no wrong bit
-       at tt, ss, ff and every crossing (POWERUP_X). tests/test_reset_code.py
+       at tt, ss, ff and at the nine crossings with VDDD held at 0 V, every
+       gate at least 1.5 V from half VDD. tests/test_reset_code.py
        checks the ties against ftrim_reset, and the planted fault
        preset_tie_swapped is caught by powerup_code.
    * - M6
@@ -571,14 +574,17 @@ signoff/drucfoabiquad.toml``, those at the crossings from ``make crossings``
      - Bottom-plate wire estimates of 0.25 fF a unit and bit 0's switch of
        two fingers, so every bit keeps the same share (doc/notes, Trim
        bank carries).
-     - trim bench at ss: 0.97% at code 8; ``make trim-sweep``: SWEEP_RESULT.
+     - trim bench at ss: 0.97% at code 8. ``make trim-sweep``: every carry
+       within 2.4% of its neighbouring steps (31 to 32: 1.012 / 0.977 /
+       1.024 of them at tt / ss / ff).
    * - T3
      - crossings/sweep.toml printed the sweep without judging it, so a
        non-monotonic code could pass unseen.
      - low
      - A row on the sweep's count of rises (at most 0), and the trim rows
        in crossings/crossings.toml.
-     - ``make trim-sweep``: SWEEP_RESULT.
+     - ``make trim-sweep``: no rise in f0 over the 64 codes at tt, ss and
+       ff; largest step 1.02% from code 0 to 1, below every trimmed code.
 
 The trim review found no fault in the shifters' writes at VDDD 1.08 V and
 -40 C, in power-up ramps from 10 us to 10 ms, in VDDD rising before VDD, in

@@ -72,7 +72,7 @@ ROWS = (
      "-2 to +2", EXTRACTED, False),
     ("LP gain at 25 MHz, AC, trimmed", "drucfoabiquad", "trim", "lp_25mhz_trim_db", 1, "dB", 1, "at most -26",
      EXTRACTED, True),
-    ("f0 step to the neighbouring codes, trimmed", "drucfoabiquad", "trim", "step_pct", 1, "%", 2, "at most 1.0",
+    ("f0 step to the neighbouring codes, trimmed", "drucfoabiquad", "trim", "step_pct", 1, "%", 3, "at most 1.0",
      EXTRACTED, True),
     ("codes spare below the trimmed code", "drucfoabiquad", "trim", "spare_low", 1, "", 0, "at least 4",
      EXTRACTED, True),

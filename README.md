@@ -39,24 +39,33 @@ The main rows of the datasheet's characteristics table. Typ is the figure at tt 
 <!-- results table: made by doc/tables/characteristics.py; edit that script, not the table -->
 | figure | limit | min | typ | max | unit | over | bench | source |
 |---|---|---|---|---|---|---|---|---|
-| f0_norm, BP peak times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 | 4.905 | 4.993 | 5.091 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| Q | 0.62 to 0.85 | 0.692 | 0.699 | 0.710 |  | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| notch depth | at least 26 | 43.1 | 46.7 | 59.1 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| notch against the BP peak frequency | -2 to +2 | -1.46 | -1.13 | -0.79 | % | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| f0_norm, 5 pF and 10 kOhm on every output | 4.7 to 5.3 | 4.801 | 4.886 | 4.971 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| notch depth, 5 pF | at least 26 | 43.3 | 46.9 | 59.3 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| LP gain at 1 MHz, transient | -0.5 to +0.5 | -0.09 | 0.02 | 0.11 | dB | 3 corners | tran | extracted CFOA |
-| LP gain at 25 MHz, transient | at most -26 (tt) | -38.9 | -33.6 | -28.3 | dB | 3 corners | tran | extracted CFOA |
-| LP HD3, 0.6 Vpp at 500 kHz | at most -55 (stretch, tt) | -79.3 | -79.3 | -79.3 | dBc | tt only | hd3 | extracted CFOA |
-| CFOA bandwidth at gain 2, 4 kOhm feedback | at least 60 | 142.6 | 178.0 | 222.6 | MHz | 3 corners | cfoa_gain2 | extracted CFOA |
-| CFOA peaking at gain 2 | at most 2 | 0 | 0 | 0 | dB | 3 corners | cfoa_gain2 | extracted CFOA |
-| drawn CFOA cell alone, bandwidth at gain 2 | at least 60 | 142.6 | 178.0 | 222.6 | MHz | 3 corners | cfoa_cell_gain2 | drawn CFOA cell, extracted |
-| wake, LP within 1% of its step | at most 1 | 0.262 | 0.326 | 0.465 | us | 3 corners, 9 crossings | wake, crossings | extracted CFOA |
+| f0_norm, BP peak times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 | 4.906 | 4.995 | 5.051 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| Q | 0.62 to 0.85 | 0.687 | 0.697 | 0.706 |  | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch depth | at least 26 | 40.5 | 42.4 | 47.0 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch against the BP peak frequency | -2 to +2 | -1.64 | -1.08 | -0.27 | % | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| f0_norm, 5 pF and 10 kOhm on every output | 4.7 to 5.3 | 4.803 | 4.887 | 4.948 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch depth, 5 pF | at least 26 | 40.7 | 42.6 | 47.2 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| f0 at the trimmed code | 4.95 to 5.05 | 4.981 | 4.996 | 5.017 | MHz | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| Q at the trimmed code | 0.62 to 0.85 | 0.696 | 0.697 | 0.699 |  | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| notch depth at the trimmed code | at least 26 | 39.3 | 42.4 | 48.6 | dB | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| LP gain at 25 MHz, AC, trimmed | at most -26 | -34.0 | -33.3 | -32.5 | dB | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| f0 step to the neighbouring codes, trimmed | at most 1.0 | 0.632 | 0.796 | 1.004 | % | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| codes spare below the trimmed code | at least 4 | 4 | 29 | 61 |  | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| codes spare above the trimmed code | at least 4 | 2 | 34 | 59 |  | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| code bits wrong after VDD rises with VDDD at 0 V | 0 | 0 | 0 | 0 |  | 3 corners, 9 crossings | powerup, crossings | extracted CFOA |
+| LP settling after an f0 code write, PD low | at most 1 (tt) | 0.310 | 0.310 | 0.310 | us | tt only | code_write | extracted CFOA |
+| LP gain at 1 MHz, transient | -0.5 to +0.5 | -0.09 | 0.01 | 0.11 | dB | 3 corners | tran | extracted CFOA |
+| LP gain at 25 MHz, transient | at most -26 (tt) | -38.3 | -33.3 | -28.2 | dB | 3 corners | tran | extracted CFOA |
+| LP HD3, 0.6 Vpp at 500 kHz | at most -55 (stretch, tt) | -78.9 | -78.9 | -78.9 | dBc | tt only | hd3 | extracted CFOA |
+| CFOA bandwidth at gain 2, 4 kOhm feedback | at least 60 | 146.3 | 181.8 | 225.5 | MHz | 3 corners | cfoa_gain2 | extracted CFOA |
+| CFOA peaking at gain 2 | at most 2 | 0 | 0 | 0.05 | dB | 3 corners | cfoa_gain2 | extracted CFOA |
+| drawn CFOA cell alone, bandwidth at gain 2 | at least 60 | 146.3 | 181.8 | 225.5 | MHz | 3 corners | cfoa_cell_gain2 | drawn CFOA cell, extracted |
+| wake, LP within 1% of its step | at most 1 | 0.262 | 0.327 | 0.462 | us | 3 corners, 9 crossings | wake, crossings | extracted CFOA |
 | active supply current | at most 4 (tt) | 2.20 | 3.06 | 4.26 | mA | 3 corners | supply | extracted CFOA |
-| PD supply current, IN at VREF | at most 1000 | 0.59 | 0.98 | 7.64 | nA | 3 corners | supply | extracted CFOA |
+| PD supply current, IN at VREF | at most 1000 | 0.59 | 0.98 | 8.13 | nA | 3 corners | supply | extracted CFOA |
 | supply current after a 10 us ramp over forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 |  | 3 corners, 9 crossings | startup, crossings | extracted CFOA |
-| LP DC offset, IN at VREF | -80 to +80 | -76.9 | 7.9 | 118.8 | mV | 3 corners, 30 samples, 9 crossings | filter_dc, crossings | extracted CFOA |
-| LP difference, model against transistors, 0.1 to 10 MHz | at most 0.5 | 0.055 | 0.068 | 0.087 | dB | 3 corners | model | model against extracted CFOA |
+| LP DC offset, IN at VREF | -80 to +80 | -84.6 | 7.9 | 97.5 | mV | 3 corners, 30 samples, 9 crossings | filter_dc, crossings | extracted CFOA |
+| LP difference, model against transistors, 0.1 to 10 MHz | at most 0.5 | 0.039 | 0.053 | 0.073 | dB | 3 corners | model | model against extracted CFOA |
 <!-- end of results table -->
 
 The drawn CFOA passes DRC with zero errors and matches its schematic in LVS (`signoff run signoff/cfoa.toml`, which ends in SIGNOFF PASS). The project's own latch-up and wide-metal measurement, cells/kit_rules.py, gives a worst LU.b distance of 11.5 um against 20 um and no spacing violation on build/gds/cfoa.gds.
