@@ -30,18 +30,16 @@ rhp hp mid 10k
 cbr br mid 1p
 rbr br mid 10k
 
-vreset reset 0 {ftrim_reset}
-rreset reset 0 1meg
+* the reset code, handed to the control section as an exact number
+.csparam reset={ftrim_reset}
 
 .control
 set num_threads=1
 option numdgt=7
-save v(vdd) v(reset) v(xf.ft0) v(xf.ft1) v(xf.ft2) v(xf.ft3) v(xf.ft4) v(xf.ft5)
+save v(vdd) v(xf.ft0) v(xf.ft1) v(xf.ft2) v(xf.ft3) v(xf.ft4) v(xf.ft5)
 tran 20n 15u 0 20n
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
-* the source is solved, not exact, so its value is rounded to the integer code
-let reset = floor(v(reset)[last] + 0.5)
 
 * code at the switch gates against the reset code, bit by bit
 let bit0 = v(xf.ft0)[last] gt half
