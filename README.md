@@ -34,7 +34,7 @@ Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode mirror
 
 ## Results
 
-The main rows of the datasheet's characteristics table. Typ is the figure at tt (3.3 V, 27 C). Min and max are taken over the three corners of `signoff run signoff/drucfoabiquad.toml` (tt; ss at 3.0 V and -40 C with rppd and cap_cmim at their high corner; ff at 3.6 V and 85 C with both at their low corner), over its 30 fixed-seed mismatch samples at tt where the bench has them, and over the nine corner crossings of `make -j4 crossings` (outside CI) where that target runs the bench; the over column says which. The bench column names the bench of the run. The source column says which CFOA it holds: the extracted CFOA (drawn by cells/cfoa/cfoa_layout.tcl, extracted by signoff) in all four slots, with the bias cell and output buffers as schematics with estimated wire loads; the drawn cell alone (`signoff run signoff/cfoa.toml`); or the Verilog-A model against the extracted CFOA, which no other row uses. signoff judges each limit at the three corners and over the samples where the row has them; a limit marked (tt) is judged at tt only. signoff's own tables (spec/table.md and spec/values.csv of a run) label every figure of signoff/drucfoabiquad.toml "schematic", because the bias cell, the output buffers, the capacitor banks and the level shifters are schematics; the CFOA in those runs is the extracted one in every bench except cfoa_dc.
+The main rows of the datasheet's characteristics table. Typ is the figure at tt (3.3 V, 27 C). Min and max are taken over the three corners of `signoff run signoff/drucfoabiquad.toml` (tt; ss at 3.0 V and -40 C with rppd and cap_cmim at their high corner; ff at 3.6 V and 85 C with both at their low corner), over its 30 fixed-seed mismatch samples at tt where the bench has them, and over the nine corner crossings of `make -j4 crossings` (outside CI) where that target runs the bench; the over column says which. The bench column names the bench of the run. The source column says which CFOA it holds: the extracted CFOA (drawn by cells/cfoa/cfoa_layout.tcl, extracted by signoff) in all four slots, with the bias cell, the output buffers, the capacitor banks and the level shifters as schematics with estimated wire loads; the drawn cell alone (`signoff run signoff/cfoa.toml`); or the Verilog-A model against the extracted CFOA, which no other row uses. signoff judges each limit at the three corners and over the samples where the row has them; a limit marked (tt) is judged at tt only. signoff's own tables (spec/table.md and spec/values.csv of a run) label every figure of signoff/drucfoabiquad.toml "schematic", because the bias cell, the output buffers, the capacitor banks and the level shifters are schematics; the CFOA in those runs is the extracted one in every bench except cfoa_dc.
 
 <!-- results table: made by doc/tables/characteristics.py; edit that script, not the table -->
 | figure | limit | min | typ | max | unit | over | bench | source |
@@ -72,7 +72,7 @@ The drawn CFOA passes DRC with zero errors and matches its schematic in LVS (`si
 
 ![Magnitude of the four outputs at the three corners, extracted CFOA](doc/plots/filter_response.png)
 
-The response plot is drawn by doc/plots/plot_response.py from the filter_ac run folders of the same `signoff run`; the datasheet also holds the CFOA's gain-2 response and the wake transient, drawn by doc/plots/plot_cfoa_gain2.py and doc/plots/plot_wake.py, the trim curve, drawn by doc/plots/plot_trim.py from the run folders of `make trim-sweep`, and the layout plot, drawn by doc/plots/plot_layout.py (`make plots`). The row limits are the specification's. Min and max of a row judged at tt only take in the other corners for information. The project's own rows (notch frequency, X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm, the filter with 5 pF on every output, the outputs in PD and the model's parameters) are in the datasheet. Rows still unmet and parts not yet built stand in `signoff/pending`, which CI prints.
+The response plot is drawn by doc/plots/plot_response.py from the filter_ac run folders of the same `signoff run`; the datasheet also holds the CFOA's gain-2 response and the wake transient, drawn by doc/plots/plot_cfoa_gain2.py and doc/plots/plot_wake.py, the trim curve, drawn by doc/plots/plot_trim.py from the run folders of `make trim-sweep`, and the layout plot, drawn by doc/plots/plot_layout.py (`make plots`). The row limits are the specification's, except those of the trim rows, the power-up bits and the code-write settling, which are the project's own. Min and max of a row judged at tt only take in the other corners for information. The project's own rows (notch frequency, X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm, the filter with 5 pF on every output, the outputs in PD and the model's parameters) are in the datasheet. Rows still unmet and parts not yet built stand in `signoff/pending`, which CI prints.
 
 ## Pins
 
