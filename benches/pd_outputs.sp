@@ -34,7 +34,9 @@ option numdgt=7
 
 * feedthrough of a 0.3 V 2 MHz sine on in, 10 kOhm || 1 pF loads
 alter @vin[sin] = [ 0 0.3 2meg 3u ]
-tran 2n 8u 5u 2n
+* a 10 ns step ceiling is 50 points a cycle of 2 MHz; at tt it moved the feedthrough by 0.08 dB and the
+* impedance by 0.5% against 2 ns, in a third of the run time
+tran 2n 8u 5u 10n
 let fin = v(in) - v(mid)
 meas tran in_pp pp fin from=6u to=8u
 meas tran lp_pp pp v(lp) from=6u to=8u
@@ -61,7 +63,7 @@ alter clp = 1e-18
 alter cbp = 1e-18
 alter chp = 1e-18
 alter cbr = 1e-18
-tran 2n 8u 5u 2n
+tran 2n 8u 5u 10n
 meas tran lp_zpp pp v(lp) from=6u to=8u
 meas tran bp_zpp pp v(bp) from=6u to=8u
 meas tran hp_zpp pp v(hp) from=6u to=8u

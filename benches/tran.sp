@@ -29,12 +29,14 @@ set wr_vecnames
 option numdgt=12
 save v(in) v(lp) v(mid)
 
-tran 2n 7u 0 2n
+* a step ceiling of 100 points a cycle at 1 MHz reads the fundamental to 0.001 dB of the 2 ns run
+tran 2n 7u 0 10n
 let in = v(in) - v(mid)
 let lp = v(lp) - v(mid)
 wrdata tran_1mhz.txt in lp
 
-* the filter settles in under 0.5 us, so 2 us of the 25 MHz tone is enough
+* the filter settles in under 0.5 us, so 2 us of the 25 MHz tone is enough; a 1 ns step ceiling moved
+* its figure by 0.16 dB at tt against this run's 0.5 ns, so this one keeps 0.5 ns
 alter @vin[sin] = [ 0 0.1 25meg ]
 tran 0.5n 3u 0 0.5n
 let in = v(in) - v(mid)

@@ -31,7 +31,9 @@ set wr_vecnames
 option numdgt=12
 save v(lp) v(mid) v(pd) v(vdd)
 
-tran 1n 8.5u 1u 1n
+* a 5 ns step ceiling reads the settling time to about 1% of the 0.6 us figure: at tt it gave 0.6189 us
+* against 0.6183 us with 1 ns, in a quarter of the run time
+tran 1n 8.5u 1u 5n
 let lp = v(lp) - v(mid)
 let pd = v(pd)
 wrdata wake.txt lp pd
@@ -41,7 +43,8 @@ print t_stop vdd > wake_scalars.txt
 
 alterparam pd_high=0
 reset
-tran 1n 8.5u 1u 1n
+* this run gives only the settled level of its last tenth
+tran 1n 8.5u 1u 20n
 let lp = v(lp) - v(mid)
 wrdata wake_final.txt lp
 .endc

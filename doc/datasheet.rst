@@ -333,10 +333,10 @@ more than half a step away. The offsets are DC, where the capacitor banks
 carry no current, so the f0 code does not move them and the bench keeps the
 reset f0 code. BP and HP carry the integrators' own offsets, which the trim
 does not reach. Over 30 mismatch samples at tt the untrimmed LP offset
-spans -97.7 to +90.8 mV. In 29 of them the trimmed LP offset lies within
--3.7 to +3.5 mV and BR within -2.7 to +2.6 mV. In sample 20 the search's
-check transient stopped with a timestep too small, so it has no figure (see
-the pending list). The macro bench's offsets at f0 code
+spans -97.7 to +90.8 mV. In all 30 the trimmed LP offset lies within
+-3.7 to +3.5 mV and BR within -2.7 to +2.6 mV. A transient that ngspice
+stops with a timestep too small is taken again once with BR's code lines
+100 ns after LP's (one of the 33 runs). The macro bench's offsets at f0 code
 22 equal those at the reset f0 code to 0.1 uV.
 
 A trim holds at the temperature where it was found. The untrimmed LP offset

@@ -441,8 +441,10 @@ register.
        offset bench at every corner and sample. Longer Z mirror devices
        when the CFOA is next drawn are not built.
      - offset bench in signoff run: LP and BR within +-10 mV at tt, ss, ff
-       and in 29 of the 30 samples; sample 20's run stopped with a timestep
-       too small and is in the pending list. lp_offset_mismatch, the untrimmed row, stays pending with
+       and in all 30 samples (LP -3.7 to +3.5 mV, BR -2.7 to +2.6 mV); a
+       run that ngspice stops with a timestep too small is taken again once
+       with BR's lines 100 ns after LP's (doc/notes, Offset trim, first
+       cut). lp_offset_mismatch, the untrimmed row, stays pending with
        its three attempts.
    * - E2
      - Every corner: the source-tied n-wells of the diamond PMOS (X and W,
@@ -659,8 +661,8 @@ of ``signoff run signoff/drucfoabiquad.toml``, extracted CFOA.
      - Not built: a sixth bit, which the frame's five-bit offset field does
        not carry. The datasheet states the range. The rows judge the
        samples at tt, where the range covers them.
-     - offset bench, 30 samples at tt: 29 samples trimmed within
-       +-4 mV, sample 20 without a figure (pending). The ss range is stated, not run with samples.
+     - offset bench, 30 samples at tt: all 30 trimmed within +-4 mV. The
+       ss range is stated, not run with samples.
    * - O3
      - Two's complement DAC: the NMOS sink against 16 PMOS units moved from
        14.8 to 16.8 units over the corners, the step from -1 to 0 was not

@@ -117,6 +117,18 @@ print rbp_dc rbn_dc > blocks_bias.txt
 .end
 """)
 
+# the benches' load on every output
+OUTPUT_LOADS = """\
+clp lp mid 1p
+rlp lp mid 10k
+cbp bp mid 1p
+rbp bp mid 10k
+chp hp mid 1p
+rhp hp mid 10k
+cbr br mid 1p
+rbr br mid 10k
+"""
+
 TESTBENCH = f"""\
 .include {ROOT / 'benches' / 'trim_codes.inc'}
 vdd vdd 0 {{vdd}}
@@ -130,15 +142,7 @@ rpd pdsrc pd 1k
 xf in lp bp hp br vref pd ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
 + ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 btrim0 btrim1 btrim2 btrim3 btrim4 vddd vdd 0 drucfoabiquad
 
-clp lp mid 1p
-rlp lp mid 10k
-cbp bp mid 1p
-rbp bp mid 10k
-chp hp mid 1p
-rhp hp mid 10k
-cbr br mid 1p
-rbr br mid 10k
-"""
+{OUTPUT_LOADS}"""
 
 FILTER = Template("""\
 filter with $what

@@ -11,6 +11,7 @@ class FakeCircuit:
         self.lp0, self.br0 = lp0, br0
         self.lp_step, self.br_step, self.mirror, self.coupling = lp_step, br_step, mirror, coupling
         self.runs = 0
+        self.retries = 0
 
     def lp(self, code):
         return self.lp0 + code * self.lp_step * (self.mirror if code < 0 else 1)
@@ -49,3 +50,34 @@ def test_a_code_beyond_the_range_is_refused():
         offset.bits(16)
     with pytest.raises(MeasureError):
         offset.bits(-17)
+
+
+class StoppedOnce(offset.Plateaus):
+    """Plateaus whose first run of each transient stops as ngspice's timestep control stops it."""
+
+    def __init__(self, folder, stop_text):
+        super().__init__(folder, "header.spice", "cells.spice")
+        self.stop_text = stop_text
+        self.lags = []
+
+    def run(self, name, pairs, br_lag):
+        self.lags.append(br_lag)
+        if len(self.lags) == 1:
+            (self.folder / f"{name}.log").write_text(self.stop_text)
+            raise MeasureError(f"{name}.sp: ngspice exited with 1, see {name}.log")
+        return [{"lp": 0.0, "br": 0.0, "bp": 0.0, "hp": 0.0} for _ in pairs]
+
+
+def test_a_run_stopped_by_the_timestep_is_taken_again_with_br_after_lp(tmp_path):
+    plateaus = StoppedOnce(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 1.01482e-06\n")
+    plateaus("trimmed", [(0, 0), (-12, -2)])
+    assert plateaus.lags == [0.0, offset.RETRY_BR_LAG_S]
+    assert plateaus.retries == 1
+    assert (tmp_path / "trimmed_first.log").is_file()
+
+
+def test_any_other_failure_is_not_taken_again(tmp_path):
+    plateaus = StoppedOnce(tmp_path, "Error: no such vector lp\n")
+    with pytest.raises(MeasureError):
+        plateaus("trimmed", [(0, 0), (-12, -2)])
+    assert plateaus.lags == [0.0]

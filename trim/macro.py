@@ -5,7 +5,7 @@ import numpy as np
 
 from measure import figures
 from measure.reader import MeasureError, read_table
-from model.bench import ROOT, TOP, finish, start
+from model.bench import OUTPUT_LOADS, ROOT, TOP, finish, start
 from trim import offset
 from trim.search import CODES, Filter, environment, reset_code
 
@@ -66,15 +66,7 @@ csdo sdo 0 1p
 
 xf in lp bp hp br vref pd rstn sck sdi csb sdo vddd vdd 0 drucfoabiquad_macro
 
-clp lp mid 1p
-rlp lp mid 10k
-cbp bp mid 1p
-rbp bp mid 10k
-chp hp mid 1p
-rhp hp mid 10k
-cbr br mid 1p
-rbr br mid 10k
-
+$loads
 .control
 set num_threads=1
 set wr_singlescale
@@ -175,7 +167,7 @@ class Timeline:
         return logic_wave(1, [(RESET_FALL_S, 0), (RESET_RISE_S, 1)])
 
     def deck(self, header, netlist):
-        return DECK.substitute(header=header, netlist=netlist, top=TOP, macro=MACRO, image=IMAGE,
+        return DECK.substitute(header=header, netlist=netlist, top=TOP, macro=MACRO, image=IMAGE, loads=OUTPUT_LOADS,
                                input=self.input(), rstn=self.rstn(), sck=self.sck(), sdi=self.sdi(), csb=self.csb(),
                                saves=" ".join(f"v(xf.xcore.{gate})" for gate in GATES),
                                lets="\n".join(f"let {gate} = v(xf.xcore.{gate})" for gate in GATES),

@@ -7,7 +7,7 @@ import numpy as np
 
 from measure.reader import MeasureError, read_table
 from model.bench import TESTBENCH, TOP, finish, start
-from trim.search import environment
+from trim.search import environment, top_code
 
 BITS = 5
 CODES = range(-2 ** (BITS - 1), 2 ** (BITS - 1))
@@ -16,6 +16,11 @@ FIRST_S = 1.0e-6
 PLATEAU_S = 0.8e-6
 # 1 ns edges on every line at once stopped one mismatch sample with a timestep too small
 EDGE_S = 10e-9
+# 10 ns edges on every line at once still stopped one sample of 33 (tt sample 20) with a timestep too small,
+# 4.8 ns after the edge, while the level shifters' outputs crossed mid-rail; any other timing of the same edges
+# passed there. Such a run is taken again once with BR's lines 100 ns after LP's, as the calibration's BR frame
+# follows its LP frame. That timing alone stopped another sample (16), so it is not the first.
+RETRY_BR_LAG_S = 100e-9
 SETTLED_MV = 0.2
 DRIFT_TEMPS = (-40, 85)
 
@@ -65,17 +70,7 @@ def bits(code):
 
 def reset_codes(top=TOP):
     """Return the LP and BR offset codes that the top level's ltrim_reset and btrim_reset hold."""
-    text = Path(top).read_text()
-    codes = []
-    for name in ("ltrim_reset", "btrim_reset"):
-        found = re.findall(rf"^\.param\s+{name}\s*=\s*(-?\d+)\b", text, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasureError(f"{top}: {len(found)} definitions of {name}, expected one")
-        code = int(found[0])
-        if code not in CODES:
-            raise MeasureError(f"{top}: {name} {code} is no offset code")
-        codes.append(code)
-    return tuple(codes)
+    return tuple(top_code(name, CODES, top) for name in ("ltrim_reset", "btrim_reset"))
 
 
 class Plateaus:
@@ -86,16 +81,28 @@ class Plateaus:
         self.f0_code = f0_code
         self.f0 = "ftrim_reset" if f0_code is None else str(f0_code)
         self.runs = 0
+        self.retries = 0
 
     def __call__(self, name, pairs):
+        try:
+            return self.run(name, pairs, 0.0)
+        except MeasureError:
+            log = self.folder / f"{name}.log"
+            if not log.is_file() or "Timestep too small" not in log.read_text():
+                raise
+            log.rename(self.folder / f"{name}_first.log")
+            self.retries += 1
+            return self.run(name, pairs, RETRY_BR_LAG_S)
+
+    def run(self, name, pairs, br_lag):
         ends = [FIRST_S + PLATEAU_S * index for index in range(len(pairs))]
         alters = []
-        for line, pick in (("lt", 0), ("bt", 1)):
+        for line, pick, lag in (("lt", 0, 0.0), ("bt", 1, br_lag)):
             for bit in range(BITS):
                 levels = [bits(pair[pick])[bit] for pair in pairs]
                 points = [(0.0, levels[0])]
                 for end, before, after in zip(ends, levels, levels[1:]):
-                    points += [(end, before), (end + EDGE_S, after)]
+                    points += [(end + lag, before), (end + lag + EDGE_S, after)]
                 wave = " ".join(f"{time:.9g} {'$&corevdd' if level else 0}" for time, level in points)
                 alters.append(f"alter @v{line}{bit}[pwl] = [ {wave} ]")
         text = DECK.substitute(title=name, header=self.header, netlist=self.netlist, top=TOP, testbench=TESTBENCH,
@@ -193,6 +200,7 @@ def search(plateaus):
         "offset_prediction_error_mv": max(abs(checked[pair][output] - weight.predicted(output, *pair))
                                           for pair in checked for output in ("lp", "br")),
         "offset_runs": plateaus.runs,
+        "offset_retries": plateaus.retries,
     }
 
 

@@ -44,15 +44,20 @@ wrdata $output in hp bp lp br
 """)
 
 
+def top_code(name, codes, top=TOP):
+    """Return the code that the top level's .param NAME holds, which must be one of codes."""
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(-?\d+)\b", Path(top).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{top}: {len(found)} definitions of {name}, expected one")
+    code = int(found[0])
+    if code not in codes:
+        raise MeasureError(f"{top}: {name} {code} is no code of {codes.start} to {codes.stop - 1}")
+    return code
+
+
 def reset_code(top=TOP):
     """Return the f0 code that the top level's ftrim_reset holds."""
-    found = re.findall(r"^\.param\s+ftrim_reset\s*=\s*(\d+)\b", Path(top).read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"{top}: {len(found)} definitions of ftrim_reset, expected one")
-    code = int(found[0])
-    if not 0 <= code < CODES:
-        raise MeasureError(f"{top}: ftrim_reset {code} is no code of {CODES}")
-    return code
+    return top_code("ftrim_reset", range(CODES), top)
 
 
 class Filter:

@@ -74,7 +74,7 @@ The offset bench (``python3 -m trim.offset``) weighs each code at +8 and -8
 in one transient, chooses the codes, and reads the offsets from a second
 transient at the chosen codes. In ``signoff run signoff/drucfoabiquad.toml``
 with the extracted CFOA, LP and BR are within +-10 mV at every corner and
-in 29 of the 30 samples (sample 20's run stopped with a timestep too small) (rows lp_offset_trim, lp_offset_trim_mismatch,
+in all 30 samples (rows lp_offset_trim, lp_offset_trim_mismatch,
 br_offset_trim, br_offset_trim_mismatch). The datasheet's Offset trim section
 gives the figures.
 

@@ -68,5 +68,23 @@ all four magnitude lines switched together, and the search's edges became
 transient stopped the same way at its one edge. Edges of 50 ns, with a retry
 at 200 ns, made it worse: the weights transient then stopped at the BR sign
 change in 25 of 30 samples, in the isolbox diode of the bias cell's REF
-replica. The search is back at 10 ns, and the failure stays open in the
-pending list.
+replica. The search went back to 10 ns.
+
+A run of sample 20's check deck by hand, saving every node, showed the stop
+4.8 ns after the edge, while the level shifters' outputs were still
+crossing mid-rail and the drains of the switched-off unit sources were
+pumped about 0.1 V above VDD through the switches' gate overlap. Every other
+timing of the same edges passed there: 5 ns or 20 ns edges, the sign lines
+100 ns before the magnitude lines or after them, and BR's lines 100 ns after
+LP's. No rshunt of 1 TOhm and no default abstol helped. BR's lines 100 ns
+after LP's as the only timing stopped sample 16 instead (in its weights
+run, at BR's sign change), so a stop of this kind is numerical and follows
+the exact instant of the edges, not one circuit state.
+
+Fix: the edges stay at 10 ns on every line at once, and a transient that
+ngspice stops with a timestep too small is taken again once with BR's lines
+100 ns after LP's, the order of the calibration's frames; any other failure
+is not taken again. The bench prints offset_retries. In a run of the offset
+bench at the three corners and over the 30 samples at tt (signoff sim,
+offset, 30 samples) one transient was taken again, and every sample was
+trimmed: LP -3.67 to +3.52 mV, BR -2.74 to +2.63 mV.
