@@ -34,7 +34,9 @@ set wr_vecnames
 option numdgt=12
 save i(vdd) @n.xf.xbias.xmst.nsg13_hv_nmos[ids]
 
-tran 5n 20u 0 20n
+* the figures are mean currents over the last 5 us; a 100 ns step ceiling gave the same figures to five
+* digits at tt, ss and ff as 20 ns did, in about 60% of the time
+tran 5n 20u 0 100n
 let idd = -i(vdd)
 let istart = @n.xf.xbias.xmst.nsg13_hv_nmos[ids]
 wrdata startup.txt idd istart
@@ -45,7 +47,7 @@ print t_stop t_from t_to > startup_scalars.txt
 
 alterparam core_on=1
 reset
-tran 5n 20u 0 20n
+tran 5n 20u 0 100n
 let idd = -i(vdd)
 let istart = @n.xf.xbias.xmst.nsg13_hv_nmos[ids]
 wrdata startup_ref.txt idd istart

@@ -31,9 +31,9 @@ set wr_vecnames
 option numdgt=12
 save v(lp) v(mid) v(pd) v(vdd)
 
-* a 5 ns step ceiling reads the settling time to about 1% of the 0.6 us figure: at tt it gave 0.6189 us
-* against 0.6183 us with 1 ns, in a quarter of the run time
-tran 1n 8.5u 1u 5n
+* a 10 ns step ceiling reads the settling time to about 1% of the 0.6 us figure: at tt it gave 0.6197 us
+* against 0.6189 us with 5 ns and 0.6183 us with 1 ns, in a third of the 1 ns run's time
+tran 1n 8.5u 1u 10n
 let lp = v(lp) - v(mid)
 let pd = v(pd)
 wrdata wake.txt lp pd
