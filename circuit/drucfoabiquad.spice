@@ -7,8 +7,8 @@
 .param rout_l=1.8u $ about 260 ohm, with the buffer's own 1.2k gives unity lp gain into 10 kOhm and damps a capacitive load
 .param r1c1_typ_ns=16.261 $ r1 c1 of the filter_ac replicas at tt
 .param ftrim_reset=29 $ f0 code at reset, 5.0 MHz at tt, and the code each levelup powers up in through its p tie
-.param ltrim_reset=0 $ lp offset code at reset, two's complement, no trim current
-.param btrim_reset=0 $ br offset code at reset, two's complement, no trim current
+.param ltrim_reset=0 $ lp offset code at reset, no trim current
+.param btrim_reset=0 $ br offset code at reset, no trim current
 
 .subckt cfoa_wells Y X Z W REF PD IBP IBN VDD VSS
 * the drawn cfoa holds no isolbox, its isolated p-wells are joined here, sized as drawn

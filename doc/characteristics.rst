@@ -15,25 +15,25 @@
      - source
    * - f0_norm, BP peak times R1C1(corner)/R1C1(tt)
      - 4.7 to 5.3
-     - 4.906
-     - 4.995
-     - 5.051
+     - 4.904
+     - 4.993
+     - 5.050
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0, not normalised
      -
-     - 4.020
-     - 4.996
-     - 6.256
+     - 4.018
+     - 4.993
+     - 6.251
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - Q
      - 0.62 to 0.85
-     - 0.687
+     - 0.688
      - 0.697
      - 0.706
      -
@@ -51,27 +51,27 @@
      - extracted CFOA
    * - notch depth
      - at least 26
-     - 40.5
-     - 42.4
-     - 47.0
+     - 39.8
+     - 41.4
+     - 45.1
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch against the BP peak frequency
      - -2 to +2
-     - -1.64
-     - -1.08
-     - -0.27
+     - -1.56
+     - -1.00
+     - -0.21
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - the same with VREF at 0 Ohm
      - -2 to +2
-     - -1.79
+     - -1.78
      - -1.23
-     - -0.44
+     - -0.45
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
@@ -89,24 +89,24 @@
      - 4.7 to 5.3
      - 4.890
      - 4.976
-     - 5.031
+     - 5.032
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0_norm without output loads
      - 4.7 to 5.3
-     - 4.905
-     - 4.994
-     - 5.050
+     - 4.902
+     - 4.991
+     - 5.047
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - Q without output loads
      - 0.62 to 0.85
-     - 0.688
-     - 0.697
+     - 0.689
+     - 0.698
      - 0.707
      -
      - 3 corners, 30 samples, 9 crossings
@@ -115,61 +115,61 @@
    * - HP gain above the input, 1 pF
      -
      - 0.19
-     - 0.36
-     - 0.53
+     - 0.35
+     - 0.52
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0_norm, 5 pF and 10 kOhm on every output
      - 4.7 to 5.3
-     - 4.803
-     - 4.887
-     - 4.948
+     - 4.800
+     - 4.885
+     - 4.945
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - Q, 5 pF
      - 0.62 to 0.85
-     - 0.726
+     - 0.724
      - 0.734
-     - 0.745
+     - 0.743
      -
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch depth, 5 pF
      - at least 26
-     - 40.7
-     - 42.6
-     - 47.2
+     - 40.0
+     - 41.6
+     - 45.3
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch against the BP peak, 5 pF
      - -2 to +2
-     - 0.46
-     - 1.11
-     - 2.01
+     - 0.57
+     - 1.18
+     - 1.92
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - HP gain above the input, 5 pF
      - at most 2
-     - -0.70
-     - -0.54
-     - -0.34
+     - -0.73
+     - -0.55
+     - -0.40
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0 at the trimmed code
      - 4.95 to 5.05
-     - 4.981
-     - 4.996
+     - 4.987
+     - 4.993
      - 5.017
      - MHz
      - 3 corners, 9 crossings
@@ -186,7 +186,7 @@
      - extracted CFOA
    * - Q at the trimmed code
      - 0.62 to 0.85
-     - 0.696
+     - 0.697
      - 0.697
      - 0.699
      -
@@ -195,18 +195,18 @@
      - extracted CFOA
    * - notch depth at the trimmed code
      - at least 26
-     - 39.3
-     - 42.4
-     - 48.6
+     - 38.7
+     - 41.4
+     - 46.6
      - dB
      - 3 corners, 9 crossings
      - trim, crossings
      - extracted CFOA
    * - notch against the BP peak, trimmed
      - -2 to +2
-     - -1.81
-     - -1.08
-     - -0.53
+     - -1.74
+     - -1.00
+     - -0.45
      - %
      - 3 corners, 9 crossings
      - trim, crossings
@@ -214,7 +214,7 @@
    * - LP gain at 25 MHz, AC, trimmed
      - at most -26
      - -34.0
-     - -33.3
+     - -33.2
      - -32.5
      - dB
      - 3 corners, 9 crossings
@@ -249,18 +249,18 @@
      - extracted CFOA
    * - f0 at code 0
      -
-     - 5.222
-     - 6.483
-     - 8.118
+     - 5.220
+     - 6.479
+     - 8.112
      - MHz
      - 3 corners, 9 crossings
      - trim, crossings
      - extracted CFOA
    * - f0 at code 63
      -
-     - 3.168
-     - 3.939
-     - 4.936
+     - 3.167
+     - 3.937
+     - 4.933
      - MHz
      - 3 corners, 9 crossings
      - trim, crossings
@@ -339,9 +339,9 @@
      - drawn CFOA cell, extracted
    * - wake, LP within 1% of its step
      - at most 1
-     - 0.262
-     - 0.327
-     - 0.462
+     - 0.554
+     - 0.620
+     - 0.737
      - us
      - 3 corners, 9 crossings
      - wake, crossings
@@ -358,26 +358,26 @@
    * - PD supply current, IN at VREF
      - at most 1000
      - 0.59
-     - 0.98
-     - 8.13
+     - 0.87
+     - 9.15
      - nA
      - 3 corners
      - supply
      - extracted CFOA
    * - PD supply current, IN at VSS
      -
-     - 0.65
-     - 0.94
-     - 10.82
+     - 0.67
+     - 0.89
+     - 12.13
      - nA
      - 3 corners
      - supply
      - extracted CFOA
    * - PD supply current, IN at VDD
      -
-     - 0.21
-     - 0.26
-     - 5.57
+     - 0.10
+     - 0.10
+     - 6.70
      - nA
      - 3 corners
      - supply
@@ -402,9 +402,9 @@
      - extracted CFOA
    * - LP DC offset, IN at VREF
      - -80 to +80
-     - -84.6
+     - -97.7
      - 7.9
-     - 97.5
+     - 90.8
      - mV
      - 3 corners, 30 samples, 9 crossings
      - filter_dc, crossings
@@ -429,17 +429,71 @@
      - extracted CFOA
    * - BR DC offset
      -
-     - -85.6
+     - -80.8
      - -8.0
-     - 87.7
+     - 101.4
      - mV
      - 3 corners, 30 samples, 9 crossings
      - filter_dc, crossings
      - extracted CFOA
+   * - LP DC offset after the offset trim
+     - -10 to +10
+     - -3.9
+     - 0
+     - 3.5
+     - mV
+     - 3 corners, 30 samples, 9 crossings
+     - offset, crossings
+     - extracted CFOA
+   * - BR DC offset after the offset trim
+     - -10 to +10
+     - -2.7
+     - 0.7
+     - 2.6
+     - mV
+     - 3 corners, 30 samples, 9 crossings
+     - offset, crossings
+     - extracted CFOA
+   * - BP DC offset after the offset trim
+     -
+     - -105.3
+     - 1.5
+     - 107.6
+     - mV
+     - 3 corners, 30 samples, 9 crossings
+     - offset, crossings
+     - extracted CFOA
+   * - HP DC offset after the offset trim
+     -
+     - -112.2
+     - 0.1
+     - 111.8
+     - mV
+     - 3 corners, 30 samples, 9 crossings
+     - offset, crossings
+     - extracted CFOA
+   * - LP offset step, one code
+     -
+     - 6.82
+     - 7.56
+     - 8.69
+     - mV
+     - 3 corners, 30 samples, 9 crossings
+     - offset, crossings
+     - extracted CFOA
+   * - BR offset step, one code
+     -
+     - 5.14
+     - 5.52
+     - 6.25
+     - mV
+     - 3 corners, 30 samples, 9 crossings
+     - offset, crossings
+     - extracted CFOA
    * - LP feedthrough from IN in PD, 0.3 V at 2 MHz
      - at most -60
      - -118.4
-     - -118.2
+     - -118.1
      - -117.9
      - dB
      - 3 corners
@@ -447,7 +501,7 @@
      - extracted CFOA
    * - HP feedthrough from IN in PD
      - at most -60
-     - -117.3
+     - -117.2
      - -117.2
      - -117.0
      - dB
@@ -456,18 +510,18 @@
      - extracted CFOA
    * - LP pin impedance in PD at 2 MHz
      - at least 100
-     - 721
-     - 721
-     - 735
+     - 718
+     - 718
+     - 731
      - kOhm
      - 3 corners
      - pd_outputs
      - extracted CFOA
    * - HP pin impedance in PD at 2 MHz
      - at least 100
+     - 705
      - 708
-     - 712
-     - 735
+     - 731
      - kOhm
      - 3 corners
      - pd_outputs
@@ -526,11 +580,119 @@
      - 3 corners, 9 crossings
      - cfoa_dc, crossings
      - schematic CFOA
+   * - trim register testbench failures
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - one run
+     - logic
+     - RTL in Icarus
+   * - trim register outputs unknown after reset or a frame
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - one run
+     - logic
+     - RTL and final netlist in Icarus
+   * - trim register set-up slack, slow corner, 5% derate
+     - at least 0
+     - 2.94
+     - 2.94
+     - 2.94
+     - ns
+     - one run
+     - flow
+     - routed register, stock flow
+   * - trim register hold slack, slow corner
+     - at least 0
+     - 0.37
+     - 0.37
+     - 0.37
+     - ns
+     - one run
+     - flow
+     - routed register, stock flow
+   * - trim register set-up slack, fast corner
+     - at least 0
+     - 4.02
+     - 4.02
+     - 4.02
+     - ns
+     - one run
+     - flow
+     - routed register, stock flow
+   * - trim register hold slack, fast corner
+     - at least 0
+     - 0.12
+     - 0.12
+     - 0.12
+     - ns
+     - one run
+     - flow
+     - routed register, stock flow
+   * - trim register routing violations
+     - 0
+     - 0
+     - 0
+     - 0
+     -
+     - one run
+     - flow
+     - routed register, stock flow
+   * - f0 move written over SCK, SDI and CSB, against the AC search
+     - -0.3 to +0.3 (tt)
+     - -0.19
+     - -0.19
+     - -0.19
+     - %
+     - tt only
+     - macro
+     - extracted CFOA with the RTL in Icarus
+   * - LP move written over the serial port, against the offset search
+     - -2 to +2 (tt)
+     - 0
+     - 0
+     - 0
+     - mV
+     - tt only
+     - macro
+     - extracted CFOA with the RTL in Icarus
+   * - BR move written over the serial port, against the offset search
+     - -2 to +2 (tt)
+     - 0
+     - 0
+     - 0
+     - mV
+     - tt only
+     - macro
+     - extracted CFOA with the RTL in Icarus
+   * - wrong code bits at the switch gates after the writes
+     - 0 (tt)
+     - 0
+     - 0
+     - 0
+     -
+     - tt only
+     - macro
+     - extracted CFOA with the RTL in Icarus
+   * - wrong SDO bits in the read-back frame
+     - 0 (tt)
+     - 0
+     - 0
+     - 0
+     -
+     - tt only
+     - macro
+     - extracted CFOA with the RTL in Icarus
    * - LP difference, model against transistors, 0.1 to 10 MHz
      - at most 0.5
-     - 0.039
-     - 0.053
-     - 0.073
+     - 0.040
+     - 0.054
+     - 0.074
      - dB
      - 3 corners
      - model

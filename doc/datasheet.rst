@@ -95,7 +95,7 @@ Pins
    * - LP, BP, HP, BR
      - output
      - against VREF, each rated for up to 5 pF in parallel with 10 kOhm.
-       Floats in PD (900 to 970 kOhm at 2 MHz)
+       Floats in PD (705 to 736 kOhm at 2 MHz)
    * - VREF
      - input
      - mid-rail reference, VDD/2, source impedance at most 50 Ohm
@@ -154,14 +154,17 @@ PD and wake
 ~~~~~~~~~~~
 
 PD is a CMOS input at VDD level and must not float. With PD high the macro
-draws at most 7.6 nA at ff with IN at VREF (10.3 nA with IN at VSS), and the
-four pins float: each shows 900 to 970 kOhm at 2 MHz over the corners, and
+draws at most 9.1 nA at ff with IN at VREF (12.1 nA with IN at VSS), and the
+four pins float: each shows 705 to 736 kOhm at 2 MHz over the corners, and
 a 0.3 V sine on IN reaches no pin above -116.9 dB. A following stage that must hold a level in
 PD needs its own bias. After PD falls, the bias restarts and LP is within
-1% of its final value 0.33 us later at tt, 0.47 us at ss and at most
-0.41 us over the crossings; allow 0.5 us before using the outputs. On the
-way LP moves away from its final value, to +81 mV above VREF at ss for a
-final -160 mV (wake plot under Power-down). From a
+1% of its final value 0.62 us later at tt, 0.74 us at ss and 0.55 us at
+ff, and within 0.56 to 0.71 us over the crossings. Allow 0.8 us before
+using the outputs. The offset trim's BR copy loads the bias mirror gate and
+makes up about half of that time (Design review, O8). On the
+way LP moves away from its final value, to +307 mV above VREF at ss for a
+final -160 mV and about +300 mV at tt and ff (wake plot under Power-down).
+From a
 VDD ramp with PD low the bias starts by itself (supply current equal to that
 of a forced start at every corner and crossing). IN may sit anywhere between
 the rails in PD.
@@ -678,7 +681,7 @@ outputs (YS, ys2 and through the ladder YSH and YSN) are parked on VREF, the
 gates of each diamond's output devices are parked on their own source so
 that X and W float whatever pulls them, and a series switch opens every
 level shifter. The output buffers hold their output devices off in the same
-way, so every pin floats behind its rppd. Supply current in PD is 7.6 nA
+way, so every pin floats behind its rppd. Supply current in PD is 9.1 nA
 at ff with IN at VREF (supply, same run).
 
 .. list-table::
@@ -689,7 +692,7 @@ at ff with IN at VREF (supply, same run).
      - ss
      - ff
    * - feedthrough of a 0.3 V 2 MHz sine on IN to LP
-     - -118.2 dB
+     - -118.1 dB
      - -118.4 dB
      - -117.9 dB
    * - the same to HP (worst pin)
@@ -697,9 +700,9 @@ at ff with IN at VREF (supply, same run).
      - -117.2 dB
      - -117.0 dB
    * - LP pin impedance at 2 MHz, load removed
-     - 959 kOhm
-     - 970 kOhm
-     - 953 kOhm
+     - 718 kOhm
+     - 731 kOhm
+     - 731 kOhm
 
 These come from the pd_outputs testbench in the same run, at each corner. The testbench starts active and raises PD at 0.5 us, because
 the operating point with PD high is undefined up to leakage.
@@ -723,7 +726,7 @@ inverter. None of them is stacked yet.
    extracted CFOA), drawn by doc/plots/plot_wake.py from the run folders of
    the CI run. The dashed lines are each corner's settled LP from the same
    bench's second run with PD held low. LP is within 1% of its step after
-   0.33 us at tt and 0.47 us at ss.
+   0.62 us at tt, 0.74 us at ss and 0.55 us at ff.
 
 Model
 -----

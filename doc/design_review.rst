@@ -718,7 +718,7 @@ A run of the built design added one more:
      - fix
      - test or run, and result
    * - O8
-     - Wake at tt rose from 0.33 us to 0.62 us (0.55 to 0.73 us over the
+     - Wake at tt rose from 0.33 us to 0.62 us (0.55 to 0.74 us over the
        corners, 0.56 to 0.71 us at the crossings), because the BR copy's 192
        PMOS units load the bias mirror gate. With the BR copy at m=1 the same
        bench gave 0.38 us.
