@@ -1,5 +1,6 @@
 drucfoabiquad code_write
 .include $ROOT/circuit/drucfoabiquad.spice
+.include $ROOT/benches/mode_pins.inc
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vref}
@@ -54,7 +55,7 @@ rbt3 bt3src btrim3 1k
 vbt4 bt4src 0 {vddd*(btrim_reset < 0 ? 1 : 0)}
 rbt4 bt4src btrim4 1k
 
-xf in lp bp hp br vref pd ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
+xf in lp bp hp br vref pd ap imode omode iin iout ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
 + ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 btrim0 btrim1 btrim2 btrim3 btrim4 vddd vdd 0 drucfoabiquad
 
 clp lp mid 1p

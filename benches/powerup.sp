@@ -1,5 +1,6 @@
 drucfoabiquad powerup
 .include $ROOT/circuit/drucfoabiquad.spice
+.include $ROOT/benches/mode_pins.inc
 
 * vdd and the mid-rail rise in 10 us while the core side is still unpowered
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -29,7 +30,7 @@ rbt2 btrim2 vddd 1k
 rbt3 btrim3 vddd 1k
 rbt4 btrim4 vddd 1k
 
-xf in lp bp hp br vref pd ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
+xf in lp bp hp br vref pd ap imode omode iin iout ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
 + ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 btrim0 btrim1 btrim2 btrim3 btrim4 vddd vdd 0 drucfoabiquad
 
 clp lp mid 1p

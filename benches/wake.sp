@@ -1,5 +1,6 @@
 drucfoabiquad wake
 .include $ROOT/circuit/drucfoabiquad.spice
+.include $ROOT/benches/mode_pins.inc
 .include $ROOT/benches/trim_codes.inc
 .param pd_high={vdd}
 
@@ -12,7 +13,7 @@ rin src in 50
 vpd pdsrc 0 pwl(0 0 0.5u 0 0.501u {pd_high} 5.5u {pd_high} 5.501u 0)
 rpd pdsrc pd 1k
 
-xf in lp bp hp br vref pd ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
+xf in lp bp hp br vref pd ap imode omode iin iout ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
 + ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 btrim0 btrim1 btrim2 btrim3 btrim4 vddd vdd 0 drucfoabiquad
 
 clp lp mid 1p

@@ -25,7 +25,7 @@ xdw3 W VSS ddnwpsub ab=137.5296p pb=48.4u $ w device xm4w
 xdw4 xcore.aw VSS ddnwpsub ab=52.1664p pb=29.68u $ z follower xm1w
 .ends
 
-.subckt drucfoabiquad IN LP BP HP BR VREF PD FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5
+.subckt drucfoabiquad IN LP BP HP BR VREF PD AP IMODE OMODE IIN IOUT FTRIM0 FTRIM1 FTRIM2 FTRIM3 FTRIM4 FTRIM5
 + LTRIM0 LTRIM1 LTRIM2 LTRIM3 LTRIM4 BTRIM0 BTRIM1 BTRIM2 BTRIM3 BTRIM4 VDDD VDD VSS
 
 * bias
@@ -33,7 +33,7 @@ xbias PD ibp1 ibp2 ibp3 ibp4 ibn1 ibn2 ibn3 ibn4 VREF ysh ysn VDD VSS pg bias
 
 * hp summer
 x1 ysh x1 z1 hpw VREF PD ibp1 ibn1 VDD VSS cfoa_wells
-xrin IN x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrin inr x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrbp1 bpw x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrlp1 lpw x1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xcf1 bpw x1 cap_cmim w={cf_w} l={cf_w} m=1
@@ -54,10 +54,20 @@ xcb2 z3 c2b ft0 ft1 ft2 ft3 ft4 ft5 VSS capbank
 xrl2 c2b VREF VSS rppd w=2u l={rlead_l} b=0 m=1
 
 * notch summer
-x4 ysn x4 z4 brw VREF PD ibp4 ibn4 VDD VSS cfoa_wells
+x4 y4 x4 z4 brw VREF PD ibp4 ibn4 VDD VSS cfoa_wells
 xrhp4 hpw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrlp4 lpw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
-xrbr4 brw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrbr4 brf x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+
+* all-pass taps, bp/2 at t2 and bp/3 at t3, in units of r so that the ratios hold by matching
+xrd1 bpw td1 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd2 td1 td2 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd3 td2 t2 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd4 t2 t3 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd5 t3 td3 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd6 td3 VREF VSS rppd w=2u l={r_sum_l} b=0 m=1
+
+xms AP IMODE OMODE IN inr IIN x1 brw brf z4 IOUT ysn t3 t2 y4 VDD VSS modesw
 
 * f0 code, one for both banks, each shifter tied to power up in its bit of ftrim_reset
 xlu0 FTRIM0 ft0 VDD VDDD VDD VSS levelup
@@ -117,6 +127,19 @@ ccw_vref VREF VSS 60f
 ccw_in IN VSS 20f
 ccw_ysh ysh VSS 30f
 ccw_ysn ysn VSS 30f
+ccw_y4 y4 VSS 20f
+ccw_inr inr VSS 20f
+ccw_brf brf VSS 20f
+ccw_t2 t2 VSS 10f
+ccw_t3 t3 VSS 10f
+ccw_td1 td1 VSS 10f
+ccw_td2 td2 VSS 10f
+ccw_td3 td3 VSS 10f
+ccw_iin IIN VSS 20f
+ccw_iout IOUT VSS 20f
+ccw_ap AP VSS 20f
+ccw_imode IMODE VSS 20f
+ccw_omode OMODE VSS 20f
 ccw_pd PD VSS 80f
 ccw_c1b c1b VSS 10f
 ccw_c2b c2b VSS 10f

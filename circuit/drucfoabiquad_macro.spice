@@ -6,7 +6,7 @@
 * and the codes read 0 until it does
 * the bridges switch at the corner's parameter vddd, not at the VDDD pin, with ground as their reference
 
-.subckt drucfoabiquad_macro IN LP BP HP BR VREF PD RSTN SCK SDI CSB SDO VDDD VDD VSS
+.subckt drucfoabiquad_macro IN LP BP HP BR VREF PD AP IMODE OMODE IIN IOUT RSTN SCK SDI CSB SDO VDDD VDD VSS
 
 * serial port, one threshold at half the core supply
 * between two thresholds the bridge gives an unknown level, and icarus takes 0 to x and x to 1 as two edges
@@ -43,7 +43,7 @@ rbt3 btrim3_g btrim3 1k
 rbt4 btrim4_g btrim4 1k
 
 * analog core
-xcore IN LP BP HP BR VREF PD ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
+xcore IN LP BP HP BR VREF PD AP IMODE OMODE IIN IOUT ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5
 + ltrim0 ltrim1 ltrim2 ltrim3 ltrim4 btrim0 btrim1 btrim2 btrim3 btrim4 VDDD VDD VSS drucfoabiquad
 
 * wire estimates of the serial port

@@ -120,7 +120,7 @@ def wake(folder):
 
 
 def supply(folder):
-    windows = ("active", "pd", "pd_in_low", "pd_in_high")
+    windows = ("active", "pd", "pd_in_low", "pd_in_high", "pd_modes_high")
     names = ("t_stop",) + tuple(f"{window}_{edge}" for window in windows for edge in ("from", "to"))
     scalars = read_scalars(folder / "supply_scalars.txt", names)
     t, v = read_table(folder / "supply.txt", "time", ("idd",), scalars["t_stop"])
@@ -131,6 +131,7 @@ def supply(folder):
         "pd_ua": mean["pd"] * 1e6,
         "pd_in_low_ua": mean["pd_in_low"] * 1e6,
         "pd_in_high_ua": mean["pd_in_high"] * 1e6,
+        "pd_modes_high_ua": mean["pd_modes_high"] * 1e6,
     }
 
 
@@ -246,8 +247,69 @@ def code_write(folder):
     }
 
 
+# Rx of a CFOA over the summing resistor r at tt (cfoa_dc, 347 Ohm against 4.0 kOhm); Rx follows rppd,
+# so the stated current-output gains r/(r + 2 Rx) and 1/(r + 2 Rx) take this ratio at every corner
+RX_PER_R = 0.0867
+MODES_STOP_HZ = 10e6
+MODES_AT_HZ = 1e6
+MODES_RTERM_OHM = 10e3
+MODES_RUNS = {"voltage": ("modes_voltage.txt", ("in", "bp", "br")), "ap": ("modes_ap.txt", ("in", "bp", "br")),
+              "tz": ("modes_tz.txt", ("iin", "hp", "bp", "lp", "br")), "cm": ("modes_cm.txt", ("iout",)),
+              "cm_ap": ("modes_cm_ap.txt", ("iout",)), "tc": ("modes_tc.txt", ("in", "iout")),
+              "tc_load": ("modes_tc_load.txt", ("in", "iout"))}
+
+
+def filter_modes(folder):
+    scalars = read_scalars(folder / "filter_modes_scalars.txt", ("f_start", "f_stop", "r1c1_ratio"))
+    scalars |= read_scalars(folder / "modes_r.txt", ("r_ohm",))
+    scalars |= read_scalars(folder / "modes_iout_dc.txt", ("iout_dc_ua",))
+    runs = {run: read_table(folder / name, "frequency", nodes, scalars["f_stop"], complex_values=True,
+                            start=scalars["f_start"])
+            for run, (name, nodes) in MODES_RUNS.items()}
+    f = runs["voltage"][0]
+    for run, (name, _) in MODES_RUNS.items():
+        if not np.array_equal(runs[run][0], f):
+            raise MeasureError(f"{folder / name}: frequency sweep differs from that of modes_voltage.txt")
+    band = f <= MODES_STOP_HZ
+    voltage, ap, tz = runs["voltage"][1], runs["ap"][1], runs["tz"][1]
+    cm, cm_ap, tc, tc_load = runs["cm"][1], runs["cm_ap"][1], runs["tc"][1], runs["tc_load"][1]
+    r = scalars["r_ohm"]
+    stated_cm = 1 / (1 + 2 * RX_PER_R)
+
+    # all-pass phase at the band-pass peak against the ideal half turn
+    allpass = ap["br"] / ap["in"]
+    f0_ap, _ = figures.bandpass_peak(f, ap["bp"])
+    phase = figures.interpolate(math.log10(f0_ap), np.log10(f), np.unwrap(np.angle(allpass)), "phase frequency")
+    phase_error = math.degrees(phase) % 360 - 180
+
+    f0_tz, peak_tz = figures.bandpass_peak(f, tz["bp"])
+    notch_cm, _ = figures.notch(f, cm["iout"])
+
+    # iout's output impedance from the current into a short and into rterm
+    short = figures.interpolate_complex(MODES_AT_HZ, f, tc["iout"] / tc["in"])
+    loaded = figures.interpolate_complex(MODES_AT_HZ, f, tc_load["iout"] / tc_load["in"])
+
+    return {
+        "ap_ripple_db": float(np.ptp(figures.db(allpass[band]))),
+        "ap_phase_f0_deg": phase_error,
+        "notch_ap_low_db": figures.notch(f, voltage["br"])[0],
+        "tz_f0_norm_mhz": f0_tz / 1e6 * scalars["r1c1_ratio"],
+        "tz_q": figures.quality_factor(f, tz["bp"], f0_tz, peak_tz),
+        "tz_gain_db": float(figures.db(tz["lp"][0] / r)),
+        "cm_notch_db": notch_cm,
+        "cm_gain_db": float(figures.db(cm["iout"][0] / stated_cm)),
+        "tc_gain_db": float(figures.db(tc["iout"][0] / tc["in"][0] * r * (1 + 2 * RX_PER_R))),
+        "cm_ap_ripple_db": float(np.ptp(figures.db(cm_ap["iout"][band]))),
+        "iin_ohm": abs(figures.interpolate_complex(MODES_AT_HZ, f, tz["iin"])),
+        "iout_kohm": abs(MODES_RTERM_OHM * loaded / (short - loaded)) / 1e3,
+        "iout_dc_ua": scalars["iout_dc_ua"],
+        "r_ohm": r,
+    }
+
+
 BENCHES = {
     "filter_ac": filter_ac,
+    "filter_modes": filter_modes,
     "cfoa_gain2": cfoa_gain2,
     "wake": wake,
     "supply": supply,

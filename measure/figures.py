@@ -102,6 +102,13 @@ def excess_lag(f, ratio, ideal_angle, at):
     return (value + math.pi) % (2 * math.pi) - math.pi
 
 
+def interpolate_complex(at, f, values):
+    """Complex value at frequency at, interpolated in log f on its real and imaginary parts."""
+    real = interpolate(math.log10(at), np.log10(f), values.real, "frequency")
+    imag = interpolate(math.log10(at), np.log10(f), values.imag, "frequency")
+    return complex(real, imag)
+
+
 def gain_at(f, ratio, at):
     return interpolate(math.log10(at), np.log10(f), np.abs(ratio), "gain frequency")
 

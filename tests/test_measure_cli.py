@@ -77,9 +77,10 @@ def supply(folder):
     idd = np.where(t < 4e-6, 2e-3 + 1e-3 * t / 8e-6, 0.5e-6 + 0.1e-6 * t / 8e-6)
     write_table(folder / "supply.txt", "time", t, {"idd": idd})
     write_scalars(folder / "supply_scalars.txt", t_stop=8e-6, active_from=1e-6, active_to=3e-6, pd_from=5e-6,
-                  pd_to=7e-6, pd_in_low_from=5e-6, pd_in_low_to=6e-6, pd_in_high_from=7e-6, pd_in_high_to=8e-6)
+                  pd_to=7e-6, pd_in_low_from=5e-6, pd_in_low_to=6e-6, pd_in_high_from=7e-6, pd_in_high_to=8e-6,
+                  pd_modes_high_from=6.5e-6, pd_modes_high_to=8e-6)
     return {"active_ma": (2.25, 1e-6), "pd_ua": (0.575, 1e-6), "pd_in_low_ua": (0.56875, 1e-6),
-            "pd_in_high_ua": (0.59375, 1e-6)}
+            "pd_in_high_ua": (0.59375, 1e-6), "pd_modes_high_ua": (0.590625, 1e-6)}
 
 
 def startup(folder):

@@ -10,6 +10,7 @@ from trim import offset
 from trim.search import CODES, Filter, environment, reset_code
 
 MACRO = ROOT / "circuit" / "drucfoabiquad_macro.spice"
+PINS = ROOT / "benches" / "mode_pins.inc"
 RTL = ROOT / "logic" / "trim_reg.sv"
 IMAGE = ROOT / "build" / "logic" / "trim_reg.vvp"
 
@@ -46,6 +47,7 @@ macro transient, trim register in icarus
 .include $netlist
 .include $top
 .include $macro
+.include $pins
 .model trim_reg_cosim d_cosim simulation="ivlng" sim_args=["$image"]
 
 vdd vdd 0 {vdd}
@@ -64,7 +66,7 @@ vsdi sdi 0 pwl($sdi)
 vcsb csb 0 pwl($csb)
 csdo sdo 0 1p
 
-xf in lp bp hp br vref pd rstn sck sdi csb sdo vddd vdd 0 drucfoabiquad_macro
+xf in lp bp hp br vref pd ap imode omode iin iout rstn sck sdi csb sdo vddd vdd 0 drucfoabiquad_macro
 
 $loads
 .control
@@ -167,7 +169,8 @@ class Timeline:
         return logic_wave(1, [(RESET_FALL_S, 0), (RESET_RISE_S, 1)])
 
     def deck(self, header, netlist):
-        return DECK.substitute(header=header, netlist=netlist, top=TOP, macro=MACRO, image=IMAGE, loads=OUTPUT_LOADS,
+        return DECK.substitute(header=header, netlist=netlist, top=TOP, macro=MACRO, pins=PINS, image=IMAGE,
+                               loads=OUTPUT_LOADS,
                                input=self.input(), rstn=self.rstn(), sck=self.sck(), sdi=self.sdi(), csb=self.csb(),
                                saves=" ".join(f"v(xf.xcore.{gate})" for gate in GATES),
                                lets="\n".join(f"let {gate} = v(xf.xcore.{gate})" for gate in GATES),
