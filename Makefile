@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := cfoa bias outbuf capbank levelup offtrim
+CELLS := cfoa bias outbuf capbank levelup offtrim modesw
 CONFIG ?= signoff/drucfoabiquad.toml
 BENCH ?= filter_ac
 CORNER ?= tt_3v3_27c
