@@ -4,7 +4,7 @@ drucfoabiquad filter_modes
 .param ap_level=0
 .param imode_level=0
 .param omode_level=0
-.param rterm=1m
+.param rterm=1
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vref}
@@ -19,7 +19,8 @@ vap ap 0 {vdd*ap_level}
 vimode imode 0 {vdd*imode_level}
 vomode omode 0 {vdd*omode_level}
 
-* current into iin, and iout held on the mid-rail through its termination
+* current into iin, and iout held on the mid-rail through its termination; 1 Ohm rather than a milliohm,
+* with which the operating point at tt did not converge
 iiin mid iin dc 0 ac 0
 riin iin mid 1g
 viout iout ioutr 0

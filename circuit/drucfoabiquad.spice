@@ -59,13 +59,23 @@ xrhp4 hpw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrlp4 lpw x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrbr4 brf x4 VSS rppd w=2u l={r_sum_l} b=0 m=1
 
-* all-pass taps, bp/2 at t2 and bp/3 at t3, in units of r so that the ratios hold by matching
+* all-pass taps from bp to vref in eleven units of r: t2 at 6/11 and t3 at 4/11, 12/11 of a half and a third,
+* which makes up the droop of cfoa4's closed loop and of the br buffer at f0; each section's cmim makes the
+* divider flat against the selector and y4 capacitance on the taps, 16 ns in every section
 xrd1 bpw td1 VSS rppd w=2u l={r_sum_l} b=0 m=1
 xrd2 td1 td2 VSS rppd w=2u l={r_sum_l} b=0 m=1
-xrd3 td2 t2 VSS rppd w=2u l={r_sum_l} b=0 m=1
-xrd4 t2 t3 VSS rppd w=2u l={r_sum_l} b=0 m=1
-xrd5 t3 td3 VSS rppd w=2u l={r_sum_l} b=0 m=1
-xrd6 td3 VREF VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd3 td2 td3 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd4 td3 td4 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd5 td4 t2 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd6 t2 td5 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd7 td5 t3 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd8 t3 td6 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd9 td6 td7 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd10 td7 td8 VSS rppd w=2u l={r_sum_l} b=0 m=1
+xrd11 td8 VREF VSS rppd w=2u l={r_sum_l} b=0 m=1
+xcd1 bpw t2 cap_cmim w=23.09u l=23.09u m=1 $ 0.8p across five units
+xcd2 t2 t3 cap_cmim w=36.51u l=36.51u m=1 $ 2.0p across two units
+xcd3 t3 VREF cap_cmim w=25.82u l=25.82u m=1 $ 1.0p across four units
 
 xms AP IMODE OMODE IN inr IIN x1 brw brf z4 IOUT ysn t3 t2 y4 VDD VSS modesw
 
@@ -135,6 +145,11 @@ ccw_t3 t3 VSS 10f
 ccw_td1 td1 VSS 10f
 ccw_td2 td2 VSS 10f
 ccw_td3 td3 VSS 10f
+ccw_td4 td4 VSS 10f
+ccw_td5 td5 VSS 10f
+ccw_td6 td6 VSS 10f
+ccw_td7 td7 VSS 10f
+ccw_td8 td8 VSS 10f
 ccw_iin IIN VSS 20f
 ccw_iout IOUT VSS 20f
 ccw_ap AP VSS 20f

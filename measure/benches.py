@@ -247,6 +247,37 @@ def code_write(folder):
     }
 
 
+# the output that each select-pin edge selects: ap up and down, imode up and down, omode up and down
+MODE_EDGES = ("br", "br", "lp", "lp", "iout", "br")
+
+
+def mode_settle(folder):
+    scalars = read_scalars(folder / "mode_settle_scalars.txt", ("t_stop", "first_edge", "window"))
+    t, v = read_table(folder / "mode_settle.txt", "time", ("lp", "br", "iout"), scalars["t_stop"])
+    edges = [scalars["first_edge"] + k * scalars["window"] for k in range(len(MODE_EDGES))]
+    if edges[-1] + scalars["window"] > scalars["t_stop"] * (1 + 1e-9):
+        raise MeasureError(f"the last edge's window ends after the run, at {edges[-1] + scalars['window']:g} s")
+
+    settles = []
+    for t0, output in zip(edges, MODE_EDGES):
+        t1 = t0 + scalars["window"]
+        final = figures.window_mean(t, v[output], t1 - 0.1 * (t1 - t0), t1)
+        band = 0.01 * abs(final)
+        if not band > 0:
+            raise MeasureError(f"{output} is zero after the edge at {t0:g} s, no band to settle into")
+        inside = (t >= t0) & (t <= t1)
+        after = inside & (t > t0)
+        if not np.any(np.abs(v[output][after] - final) > band):
+            settles.append(0.0)
+        else:
+            settles.append(figures.settle_time(t[inside], v[output][inside], t0, final, band))
+
+    names = ("ap_on", "ap_off", "imode_on", "imode_off", "omode_on", "omode_off")
+    return {f"mode_settle_{name}_us": settle * 1e6 for name, settle in zip(names, settles)} | {
+        "mode_settle_us": max(settles) * 1e6,
+    }
+
+
 # Rx of a CFOA over the summing resistor r at tt (cfoa_dc, 347 Ohm against 4.0 kOhm); Rx follows rppd,
 # so the stated current-output gains r/(r + 2 Rx) and 1/(r + 2 Rx) take this ratio at every corner
 RX_PER_R = 0.0867
@@ -310,6 +341,7 @@ def filter_modes(folder):
 BENCHES = {
     "filter_ac": filter_ac,
     "filter_modes": filter_modes,
+    "mode_settle": mode_settle,
     "cfoa_gain2": cfoa_gain2,
     "wake": wake,
     "supply": supply,
