@@ -110,6 +110,7 @@ plots: layout
 	$(PYTHON) doc/plots/plot_response.py $(RUN)/drucfoabiquad/spec/filter_ac
 	$(PYTHON) doc/plots/plot_cfoa_gain2.py $(RUN)/drucfoabiquad/spec/cfoa_gain2
 	$(PYTHON) doc/plots/plot_wake.py $(RUN)/drucfoabiquad/spec/wake
+	$(PYTHON) doc/plots/plot_modes.py $(RUN)/drucfoabiquad/spec/filter_modes
 	$(PYTHON) doc/plots/plot_trim.py build/trim_sweep
 
 # needs the signoff runs of both configurations under RUN and a complete make crossings
