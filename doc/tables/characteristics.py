@@ -38,6 +38,7 @@ RTL = "RTL in Icarus"
 RTL_AND_GATES = "RTL and final netlist in Icarus"
 ROUTED = "routed register, stock flow"
 COSIM = "extracted CFOA with the RTL in Icarus"
+MODESW = "mode-select cell alone"
 
 # label, configuration, bench, figure, scale, unit, digits, limit, source, in the README
 ROWS = (
@@ -166,6 +167,38 @@ ROWS = (
      "0 (tt)", COSIM, True),
     ("wrong SDO bits in the read-back frame", "drucfoabiquad", "macro", "readback_errors", 1, "", 0, "0 (tt)", COSIM,
      False),
+    ("all-pass ripple at BR with AP high, 0.1 to 10 MHz", "drucfoabiquad", "filter_modes", "ap_ripple_db", 1, "dB",
+     2, "at most 0.5", EXTRACTED, True),
+    ("all-pass phase at the BP peak against the ideal", "drucfoabiquad", "filter_modes", "ap_phase_f0_deg", 1,
+     "deg", 1, "-10 to +10", EXTRACTED, True),
+    ("f0_norm in transimpedance mode, IIN to BP", "drucfoabiquad", "filter_modes", "tz_f0_norm_mhz", 1, "MHz", 3,
+     "4.7 to 5.3", EXTRACTED, True),
+    ("Q in transimpedance mode", "drucfoabiquad", "filter_modes", "tz_q", 1, "", 3, "0.62 to 0.85", EXTRACTED,
+     False),
+    ("LP transimpedance against r", "drucfoabiquad", "filter_modes", "tz_gain_db", 1, "dB", 2, "-0.5 to +0.5",
+     EXTRACTED, False),
+    ("current-mode notch depth, IOUT against IIN", "drucfoabiquad", "filter_modes", "cm_notch_db", 1, "dB", 1,
+     "at least 26", EXTRACTED, True),
+    ("current gain against r/(r + 2 Rx)", "drucfoabiquad", "filter_modes", "cm_gain_db", 1, "dB", 2,
+     "-0.5 to +0.5", EXTRACTED, True),
+    ("transconductance against 1/(r + 2 Rx)", "drucfoabiquad", "filter_modes", "tc_gain_db", 1, "dB", 2,
+     "-0.5 to +0.5", EXTRACTED, False),
+    ("current-mode all-pass ripple, 0.1 to 10 MHz", "drucfoabiquad", "filter_modes", "cm_ap_ripple_db", 1, "dB", 2,
+     "at most 0.5", EXTRACTED, True),
+    ("IIN impedance at 1 MHz", "drucfoabiquad", "filter_modes", "iin_ohm", 1, "Ohm", 1, "at most 100", EXTRACTED,
+     True),
+    ("IOUT impedance at 1 MHz", "drucfoabiquad", "filter_modes", "iout_kohm", 1, "kOhm", 0, "at least 100",
+     EXTRACTED, True),
+    ("IOUT DC current held at VREF, reset offset codes", "drucfoabiquad", "filter_modes", "iout_dc_ua", 1, "uA", 2,
+     "", EXTRACTED, False),
+    ("settling after a select pin toggles, slowest edge", "drucfoabiquad", "mode_settle", "mode_settle_us", 1, "us",
+     3, "at most 1", EXTRACTED, True),
+    ("PD supply current, AP, IMODE and OMODE high", "drucfoabiquad", "supply", "pd_modes_high_ua", 1e3, "nA", 2,
+     "at most 1000", EXTRACTED, False),
+    ("IN gate on-resistance, VREF +-0.3 V", "drucfoabiquad", "modesw", "in_gate_ohm", 1, "Ohm", 1, "at most 40",
+     MODESW, False),
+    ("feedback gate on-resistance, VREF +-0.3 V", "drucfoabiquad", "modesw", "fb_gate_ohm", 1, "Ohm", 1,
+     "at most 40", MODESW, False),
     ("LP difference, model against transistors, 0.1 to 10 MHz", "drucfoabiquad", "model", "lp_err_db", 1, "dB", 3,
      "at most 0.5", MODEL, True),
 )
