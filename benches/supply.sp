@@ -34,7 +34,9 @@ save i(vdd) i(vvddd)
 alter @vap[pwl] = [ 0 0 40u 0 40.001u $&supply ]
 alter @vimode[pwl] = [ 0 0 40u 0 40.001u $&supply ]
 alter @vomode[pwl] = [ 0 0 40u 0 40.001u $&supply ]
-tran 5n 50u 0 20n
+* the figures are window means of currents that change only at the pd and pin edges, and a 100 ns step
+* ceiling lets the step control resolve those edges
+tran 5n 50u 0 100n
 * both supplies, so the level shifters' core side counts too
 let idd = -i(vdd) - i(vvddd)
 wrdata supply.txt idd

@@ -36,10 +36,10 @@ let in = v(in) - v(mid)
 let lp = v(lp) - v(mid)
 wrdata tran_1mhz.txt in lp
 
-* the filter settles in under 0.5 us, so 2 us of the 25 MHz tone is enough; a 1 ns step ceiling moved
-* its figure by 0.16 dB at tt against this run's 0.5 ns, so this one keeps 0.5 ns
+* the filter settles in under 0.5 us, so 1 us of the 25 MHz tone, 25 cycles, is enough; a 1 ns step
+* ceiling moved its figure by 0.16 dB at tt against this run's 0.5 ns, so this one keeps 0.5 ns
 alter @vin[sin] = [ 0 0.1 25meg ]
-tran 0.5n 3u 0 0.5n
+tran 0.5n 2u 0 0.5n
 let in = v(in) - v(mid)
 let lp = v(lp) - v(mid)
 wrdata tran_25mhz.txt in lp
@@ -49,7 +49,7 @@ let t_from_low = 2u
 let t_stop_low = 7u
 let f_high = 25e6
 let t_from_high = 1u
-let t_stop_high = 3u
+let t_stop_high = 2u
 print f_low t_from_low t_stop_low f_high t_from_high t_stop_high > tran_scalars.txt
 .endc
 .end

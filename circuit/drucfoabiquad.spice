@@ -1,11 +1,11 @@
 * drucfoabiquad universal biquad, hand-written top level
 
 .param r_sum_l=30.6u $ 4.0k summing resistors
-.param r1_l=24.74u $ r1 near 3.3k, centres f0 at 5.0 MHz with rx, cz and the w gains into the summing resistors
+.param r1_l=24.9u $ r1 near 3.3k, centres f0 at 5.0 MHz with rx, cz and the w gains into the summing resistors
 .param rlead_l=0.8u $ about 130 ohm lead in series with c1 and c2 against the integrators' own lag
 .param cf_w=17u $ 0.43p across the bp and lp summing resistors, sets the notch midway between its places at 1 pF and 5 pF loads
 .param rout_l=1.8u $ about 260 ohm, with the buffer's own 1.2k gives unity lp gain into 10 kOhm and damps a capacitive load
-.param r1c1_typ_ns=16.157 $ r1 c1 of the filter_ac replicas at tt
+.param r1c1_typ_ns=16.261 $ r1 c1 of the filter_ac replicas at tt
 .param ftrim_reset=29 $ f0 code at reset, 5.0 MHz at tt, and the code each levelup powers up in through its p tie
 .param ltrim_reset=0 $ lp offset code at reset, no trim current
 .param btrim_reset=0 $ br offset code at reset, no trim current

@@ -7,8 +7,11 @@ for IHP SG13G2 at 3.0 to 3.6 V. It consists of four CMOS current-feedback
 op-amps, a constant-gm bias with start-up, two offset replicas with a tap
 ladder, four output buffers, and rppd and cap_cmim passives. Capacitor banks
 trim f0 and two current DACs trim the LP and BR offsets, on codes held by a
-serial trim register in the chip's 1.2 V core domain. A high level on PD
-turns every current off and floats the outputs. One CFOA with its PD
+serial trim register in the chip's 1.2 V core domain. Three select pins
+turn the notch output into an all-pass and the filter into its
+transimpedance, transconductance and current-mode forms, with a current
+input IIN and a current output IOUT. A high level on PD turns every current
+off and floats the outputs. One CFOA with its PD
 switches is drawn in Magic (101 um by 82 um) and its extracted netlist fills
 the four slots. Each table below names the run it comes from and whether the
 CFOA in it is extracted or schematic. The bias cell and the output buffers
@@ -34,7 +37,11 @@ Block diagram
                     +-- r||Cf ----- BP                                                        |
                     +-- r||Cf ----- LP <------------------------------------------------------+
 
-                                CFOA4 notch summer: Y = YSN, X <- r from HP, r from LP, r from BR, W = BR
+                                CFOA4 notch summer: X <- r from HP, r from LP, r from W4 through the feedback gate
+                                Y4 <- YSN (AP low), 4/11 of BP (AP high), 6/11 of BP (AP and OMODE high)
+
+       AP IMODE OMODE --> modesw: IN gate (IMODE low), IIN gate to X1 (IMODE high),
+                                  feedback gate (OMODE low), Z4 to IOUT (OMODE high), Y4 selector
 
        Z of CFOA1..4 --> outbuf (quarter-scale Z-W follower) --/\/\ 260 Ohm--> pins HP, BP, LP, BR
 
@@ -45,8 +52,9 @@ Block diagram
 
 Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode
 mirrors that copy both X device currents to Z) followed by an identical
-diamond from Z to W. Rl is the passive phase lead and Cf a 0.4 pF cap_cmim.
-All seven summing resistors r are 4 kOhm. C1 and C2 are capacitor banks on
+diamond from Z to W. Rl is the passive phase lead and Cf a 0.43 pF cap_cmim.
+All seven summing resistors r are 4 kOhm. A divider of eleven units of r
+from BP to VREF gives the all-pass taps (Modes, below). C1 and C2 are capacitor banks on
 one 6-bit code (f0 trim below).
 
 Transfer functions
@@ -70,6 +78,8 @@ D = s^2 + s/tau1 + 1/(tau1 tau2):
      - -(1/(tau1 tau2)) / D
    * - BR
      - (s^2 + 1/(tau1 tau2)) / D
+   * - BR with AP high
+     - (s^2 - s/tau1 + 1/(tau1 tau2)) / D
 
 Then f0 = 1/(2 pi sqrt(tau1 tau2)) and Q = sqrt(tau1/tau2). R2 is two R1 in
 series and C1 equals C2, so tau2 is near 2 tau1. A 0.4 pF cap_cmim across
@@ -102,6 +112,16 @@ Pins
    * - PD
      - input
      - VDD-level CMOS, high powers the macro down
+   * - AP, IMODE, OMODE
+     - input
+     - VDD-level CMOS mode selects (Modes, below), must not float
+   * - IIN
+     - input
+     - current input in transimpedance and current modes, sits near VREF
+   * - IOUT
+     - output
+     - current output in transconductance and current modes, must be held
+       within 0.2 V of VREF
    * - RSTN, SCK, SDI, CSB, SDO
      - core level
      - trim register's reset and serial port (Trim register, below)
@@ -117,6 +137,174 @@ These are the pins of drucfoabiquad_macro. The analog core, the subcircuit
 drucfoabiquad, has the code lines FTRIM0 to FTRIM5, LTRIM0 to LTRIM4 and
 BTRIM0 to BTRIM4 at VDDD level in place of the serial port, and each shifter
 holds its reset bit until they are driven.
+
+Modes
+-----
+
+Three VDD-level pins choose the mode. IMODE takes the input from IIN in
+place of IN, OMODE takes the notch summer's output as a current at IOUT in
+place of its feedback, and AP turns the notch into an all-pass. Every mode
+keeps the same f0 and Q, and the f0 code and offset codes stay in force.
+
+.. list-table::
+   :header-rows: 1
+
+   * - AP
+     - IMODE
+     - OMODE
+     - mode
+     - input
+     - outputs
+     - gain
+   * - 0
+     - 0
+     - 0
+     - voltage
+     - IN
+     - LP, BP, HP, BR
+     - 1
+   * - 1
+     - 0
+     - 0
+     - voltage, all-pass
+     - IN
+     - LP, BP, HP, all-pass at BR
+     - 1
+   * - 0
+     - 1
+     - 0
+     - transimpedance
+     - IIN
+     - LP, BP, HP, BR
+     - r, 4.0 kOhm
+   * - 0 or 1
+     - 0
+     - 1
+     - transconductance
+     - IN
+     - notch or all-pass at IOUT
+     - 1/(r + 2 Rx), 0.21 mS at tt
+   * - 0 or 1
+     - 1
+     - 1
+     - current
+     - IIN
+     - notch or all-pass at IOUT
+     - r/(r + 2 Rx), 0.852 (-1.39 dB)
+
+With AP high the notch summer's Y input takes BP from a divider in place of
+the YSN tap, and BR becomes BR + BP, the all-pass of the table above. The
+divider runs from BP to VREF in eleven units of r and stays connected in
+every mode, so BP's load does not change with AP. Its taps are 4/11 for the
+voltage output and 6/11 for the current output, 12/11 of the ideal third and
+half, which makes up the droop of the notch summer's closed loop and of the
+BR buffer at f0 (1/3 gave 0.87 dB of ripple). A cap_cmim across each section
+keeps the taps flat against the capacitance of the selector and of Y4.
+
+With OMODE high the notch summer's feedback resistor is cut at its BR end
+and Z4 drives IOUT, so the X4 current (HP + LP - 2 Y4)/(r + 2 Rx) leaves at
+IOUT. Rx is the CFOA's X resistance, 347 Ohm at tt, and follows rppd, so the
+current gain holds within 0.05 dB over the corners. The transimpedance and
+the transconductance follow r itself, 3.63 to 4.35 kOhm over the corners.
+The BR pin follows Z4 and stays near VREF while IOUT is held there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - filter_modes and mode_settle
+     - tt
+     - ss
+     - ff
+     - limit
+   * - all-pass ripple at BR, 0.1 to 10 MHz
+     - 0.30 dB
+     - 0.31 dB
+     - 0.25 dB
+     - at most 0.5
+   * - all-pass phase at the BP peak, against the ideal
+     - -11.9 deg
+     - -11.1 deg
+     - -12.9 deg
+     - -10 to +10, not met
+   * - notch with AP low and the divider in place
+     - 48.0 dB
+     - 44.6 dB
+     - 61.3 dB
+     - at least 26
+   * - f0_norm in transimpedance mode
+     - 4.922 MHz
+     - 4.935 MHz
+     - 4.931 MHz
+     - 4.7 to 5.3
+   * - Q in transimpedance mode
+     - 0.690
+     - 0.692
+     - 0.688
+     - 0.62 to 0.85
+   * - LP transimpedance against r
+     - +0.04 dB
+     - -0.06 dB
+     - +0.13 dB
+     - -0.5 to +0.5
+   * - current-mode notch depth
+     - 35.5 dB
+     - 35.1 dB
+     - 36.2 dB
+     - at least 26
+   * - current gain against r/(r + 2 Rx)
+     - -0.21 dB
+     - -0.23 dB
+     - -0.19 dB
+     - -0.5 to +0.5
+   * - transconductance against 1/(r + 2 Rx)
+     - -0.26 dB
+     - -0.29 dB
+     - -0.23 dB
+     - -0.5 to +0.5
+   * - current-mode all-pass ripple, 0.1 to 10 MHz
+     - 0.41 dB
+     - 0.42 dB
+     - 0.38 dB
+     - at most 0.5
+   * - IIN impedance at 1 MHz
+     - 27.7 Ohm
+     - 37.4 Ohm
+     - 22.9 Ohm
+     - at most 100
+   * - IOUT impedance at 1 MHz
+     - 350 kOhm
+     - 337 kOhm
+     - 362 kOhm
+     - at least 100
+   * - IOUT DC current held at VREF, reset offset codes
+     - -1.88 uA
+     - -1.97 uA
+     - -0.93 uA
+     -
+   * - settling after a select pin toggles
+     - MODE_SETTLE_TT
+     - MODE_SETTLE_SS
+     - MODE_SETTLE_FF
+     - at most 1 us
+
+From the filter_modes and mode_settle testbenches in the signoff run of the
+CI, extracted CFOA. The gains are taken at 100 kHz, where the notch lies 0.004 dB below its
+passband. In transimpedance mode f0 lies 1.3% below that of voltage mode,
+and the f0 code found in voltage mode leaves it there. Whether the IIN gate's
+capacitance on X1 or the summer's lower noise gain moves it was not
+separated. The
+all-pass phase row is not met (see the pending list). The settling row
+toggles AP, IMODE and OMODE up and down in turn with 200 mV on IN and the
+same current into IIN, and waits for the selected output (BR, LP or IOUT)
+to stay within 1% of its settled level.
+
+.. figure:: plots/modes.png
+   :width: 100%
+
+   All-pass magnitude and phase at BR with AP high, and IOUT against IIN in
+   current mode (notch solid, all-pass dashed, each against r/(r + 2 Rx)),
+   at tt, ss and ff, drawn by doc/plots/plot_modes.py from the run folders
+   of the filter_modes testbench.
 
 Application notes
 -----------------
@@ -182,6 +370,46 @@ take the LP offset's spread, about 160 mV three sigma from mismatch around a
 systematic part of up to 61 mV, and more at BP and HP. Where that is too
 much, a coupling capacitor or an offset trim downstream is needed; the macro
 itself has no offset trim.
+
+Current input and output
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+IIN drives X1, the HP summer's summing node, through a transmission gate, so
+it sits near VREF and shows 23 to 37 Ohm at 1 MHz. Drive it from a current source or through a resistor. With IMODE low
+its gate is open, and an unused IIN is best tied to VREF. In transimpedance
+mode the LP offset moves by X1's offset from VREF, and in PD with IMODE high
+IIN sees tens of kOhm to VREF through r and the divider (estimate).
+
+IOUT is the notch summer's Z node, a current output of about 350 kOhm at
+1 MHz. The load must hold it within 0.2 V of VREF, for example a
+transimpedance stage referred to VREF. That leaves room for the signal
+current: in a DC sweep run by hand at ss, 3.0 V, -40 C with IN at VREF,
+IOUT's current moved by less than 0.2 uA from 0.7 V below VREF to 0.8 V
+above it, and the knees lay near -0.9 V and +1.0 V. Left open with OMODE high, Z4 runs
+to the limit of its mirrors, and the BR pin follows it to a rail's side of
+VREF (0.5 to 0.7 V away in the design review's operating points, A12). With
+IN at VREF and the reset offset codes, 1.9 uA flows into IOUT at tt, 2.0 uA
+at ss and 0.9 uA at ff. The offset codes found in voltage mode take HP's and
+LP's offsets out of that current and leave CFOA4's own Y to X offset over r,
+up to about 4 uA at ss and ff (Design review, A5, derived), so a BR code
+searched with IOUT held at VREF serves a DC-coupled current output better
+(about 1.3 uA a step). With OMODE low IOUT is open, and an unused IOUT is best tied to VREF.
+With OMODE high in PD, IOUT is held on VREF through Z4's park switch.
+
+With AP high the all-pass output carries CFOA4's offset three times over and
+BP's offset, which the BR offset code found with AP low does not remove:
+about -14 mV at tt and, derived, up to +78 mV at ss and -110 mV at ff
+(Design review, A2, with the first divider), which can reach the end of the
+BR code's range.
+
+Select pins
+~~~~~~~~~~~
+
+AP, IMODE and OMODE are static CMOS inputs at VDD level and must not float.
+A pin at mid-supply turns on both devices of its first inverter, tens of uA
+(estimate). Toggled with PD low, the selected output settles within 1% in
+the time the table above gives. With every select pin high in PD the macro
+draws PD_MODES_FF at ff.
 
 f0 trim
 -------

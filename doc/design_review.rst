@@ -735,3 +735,153 @@ against 43.1 dB, still -1.07 to -1.10% from the BP peak), or in the noise at
 BR (462.1 uV at code 0, 465.2 uV at -1, 463.6 uV at 15, 10 kHz to 20 MHz).
 HD3 at BR, the PD current with codes set and power-up were checked by
 reading and hand estimates only.
+
+Review of the modes
+-------------------
+
+The all-pass and the current modes follow the plan's sections on the all-pass
+select pin and on current-mode operation, with the plan's faults M3, M4 and
+M8. Before the modes were built the plan was worked against concrete cases:
+short AC and operating-point runs of the filter with the plan's divider of
+six units and sized transmission gates at tt, ss and ff (extracted CFOA,
+ideal decoding, no mismatch samples), and hand estimates for HD3, the mode
+transients, PD current and floating pins. The built design was then run in
+the filter_modes, mode_settle, modesw and supply testbenches, at tt, ss and
+ff, in the signoff run of the CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 22 37
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - M3
+     - A divider from BP to YSN that stays connected puts part of BP on Y4
+       with AP low, and the notch is lost.
+     - high
+     - The divider runs from BP to VREF and the selector at Y4 chooses
+       YSN or a tap.
+     - filter_modes, notch with AP low: 48.0 / 44.6 / 61.3 dB at tt / ss /
+       ff; filter_ac over 30 samples (row notch_ap_low_mismatch).
+   * - M4
+     - With OMODE high X4 carries signal current through Rx, so the current
+       gain is r/(r + 2 Rx), not 1.
+     - medium
+     - Gains stated as r/(r + 2 Rx) and 1/(r + 2 Rx), Rx taken as 0.0867 r
+       from the cfoa_dc figure at tt.
+     - filter_modes: current gain -0.21 / -0.23 / -0.19 dB and
+       transconductance -0.26 / -0.29 / -0.23 dB against the stated values.
+   * - M8
+     - With IOUT open Z4 and BR run to a rail, and terminated the offsets
+       leave IOUT as DC current.
+     - low
+     - IOUT's termination, compliance and DC current stated in the
+       datasheet.
+     - filter_modes: 1.9 / 2.0 / 0.9 uA into IOUT held at VREF, reset
+       offset codes.
+   * - A1
+     - With the taps at 1/3 and 1/2 the all-pass ripple was 0.87 dB at tt
+       (0.79 to 0.90 dB over the corners) and the current-mode all-pass
+       1.04 dB, against 0.5 dB. The notch summer's closed loop at a
+       non-inverting gain of 3 droops 4% at f0 and the BR buffer a further
+       3%, and the tap lags behind the selector and Y4 capacitance. The
+       phase at the BP peak was -10.1 deg at tt.
+     - high
+     - Taps at 4/11 and 6/11 in a divider of eleven units of r (12/11 of
+       the ideal ratios), and a cap_cmim across each section (0.8, 2.0 and
+       1.0 pF) so that the divider is flat. Not built for the phase: a
+       faster notch summer or a lead in the BR buffer.
+     - filter_modes: ripple 0.30 / 0.31 / 0.25 dB, current-mode 0.41 /
+       0.42 / 0.38 dB; phase -11.9 / -11.1 / -12.9 deg, pending.
+   * - A2
+     - With AP high Y4 leaves YSN, so the all-pass output carries three
+       times CFOA4's Y to X offset and BP's offset: -13.1 mV at tt (run),
+       about +78 mV at ss and -110 mV at ff (derived), near or past the end
+       of the BR code's range.
+     - high
+     - Not built: the divider's foot on a replica at 3/2 of YSN's offset,
+       or a BR code searched in AP mode with a wider range. Stated in the
+       datasheet.
+     - The review's operating points at three corners, first divider.
+   * - A3
+     - The transimpedance and the transconductance follow r itself, +-8%
+       over the corners.
+     - medium
+     - The rows compare each with a replica of r at its own corner, and
+       the datasheet gives r's spread.
+     - filter_modes: r 3.99 / 4.35 / 3.63 kOhm, transimpedance against r
+       +0.04 / -0.06 / +0.13 dB.
+   * - A4
+     - IMODE moves f0 1.3 to 1.5% below voltage mode and shifts LP's offset
+       by X1's offset from VREF.
+     - medium
+     - Stated in the datasheet. The cause (the IIN gate on X1 or the
+       noise gain) was not separated.
+     - filter_modes: transimpedance f0_norm 4.922 / 4.935 / 4.931 MHz.
+   * - A5
+     - IOUT's DC current with the voltage-mode offset codes is CFOA4's Y to X
+       offset over r, up to about 4 uA at ss and ff (derived).
+     - medium
+     - Stated in the datasheet, with a BR code searched in OMODE as the
+       remedy (about 1.3 uA a step). Not built as a bench.
+     - filter_modes prints the current at the reset codes.
+   * - A6
+     - With OMODE high the notch is 33 to 34 dB and 1.5 to 2.1% below the
+       BP peak, about 10 dB shallower than in voltage mode.
+     - low
+     - The current-mode notch row holds at 26 dB. Stated.
+     - filter_modes: current-mode notch 35.5 / 35.1 / 36.2 dB.
+   * - A7
+     - The IN, IIN and IOUT gates see a rail on one side in PD, so 0.45 and
+       0.4 um devices would carry 3.6 V across the oxide.
+     - medium
+     - Those gates use 0.6 um NMOS and 0.5 um PMOS.
+     - modesw cell as drawn; pd_stress in the CI run.
+   * - A8
+     - "Settles to 1% in 1 us" had no reference level.
+     - medium
+     - mode_settle holds 200 mV on IN and the same current into IIN and
+       takes 1% of the selected output's settled level.
+     - mode_settle: MODE_SETTLE_ROW.
+   * - A9
+     - A floating select pin turns on both devices of its first inverter,
+       tens of uA (estimate).
+     - low
+     - The datasheet says the select pins must not float.
+     - Estimate only.
+   * - A10
+     - An IOUT gate sized like the 40 Ohm gates would put 0.4 pF on Z4.
+     - low
+     - IOUT gate of 6 um and 20 um, 34 fF at Z4.
+     - modesw: IOUT gate 593 / 821 / 507 Ohm.
+   * - A11
+     - The divider's load moved f0 -0.74% before re-centring and shifted
+       the notch against the BP peak.
+     - low
+     - Cf 0.4 to 0.43 pF, which took the notch offsets back between the
+       1 pF and 5 pF cases. R1 is not re-centred: at 24.74 um (f0 back at
+       4.992 MHz) the operating point failed in gmin and source stepping in
+       seven testbenches of a CI run, so R1 stays at 24.9 um and f0 at the
+       reset code sits 0.6% low at tt, inside one trim step.
+     - filter_ac: f0_norm 4.963 MHz at tt at the reset code; a run before
+       the Cf change had one sample at -2.06% with VREF at 0 Ohm.
+   * - A12
+     - With IOUT open in OMODE Z4 stops where its mirror saturates and the
+       BR pin sits 0.5 to 0.7 V from VREF.
+     - low
+     - Stated in the datasheet. Recovery not run.
+     - The review's operating points.
+   * - A13
+     - In PD with IMODE high IIN has a DC path to VREF, and with OMODE high
+       IOUT is held on VREF through Z4's park switch.
+     - low
+     - Stated in the datasheet.
+     - Reading only.
+
+The review found no fault in the IN gate's non-linearity (HD3 estimated near
+-90 dBc at tt), in the feedback gate's place at the BR end (it scales BR,
+HP and LP alike, so the notch holds and BR's gain moves 0.09 dB), or in the
+IIN impedance (estimated 36 to 51 Ohm, the built gate gives 23 to 37 Ohm).

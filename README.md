@@ -1,6 +1,6 @@
 # drucfoabiquad
 
-drucfoabiquad is a power-gated, continuous-time universal biquad macro for IHP SG13G2. Four CMOS current-feedback op-amps (CFOAs) form a loop of two integrators and two summers and give low-pass (LP), band-pass (BP), high-pass (HP) and notch (BR) outputs at once, at a 5.0 MHz pole frequency with Q of 0.707. A constant-gm bias feeds the CFOAs, and the PD pin turns the whole macro off between bursts. C1 and C2 each carry a 6-bit capacitor bank on one code, which trims the absolute f0 to within 1% of 5.0 MHz at every corner, and two signed current DACs trim the LP and BR offsets to within 10 mV. The three codes are held by trim_reg, a serial register in the chip's 1.2 V core domain, written in SystemVerilog and placed and routed with the kit's standard cells by the stock OpenROAD flow. Every device is sg13_hv MOS, rppd or cap_cmim, for 3.0 to 3.6 V and -40 to 85 C.
+drucfoabiquad is a power-gated, continuous-time universal biquad macro for IHP SG13G2. Four CMOS current-feedback op-amps (CFOAs) form a loop of two integrators and two summers and give low-pass (LP), band-pass (BP), high-pass (HP) and notch (BR) outputs at once, at a 5.0 MHz pole frequency with Q of 0.707. A constant-gm bias feeds the CFOAs, and the PD pin turns the whole macro off between bursts. C1 and C2 each carry a 6-bit capacitor bank on one code, which trims the absolute f0 to within 1% of 5.0 MHz at every corner, and two signed current DACs trim the LP and BR offsets to within 10 mV. Three select pins turn the notch output into an all-pass (AP) and the filter into its transimpedance (IMODE, current input IIN), transconductance (OMODE, current output IOUT) and current-mode forms, the four modes of the mixed-mode biquad in section 4.2 of "Design of a CMOS-compatible CFOA and its application in linear and non-linear circuits". The three codes are held by trim_reg, a serial register in the chip's 1.2 V core domain, written in SystemVerilog and placed and routed with the kit's standard cells by the stock OpenROAD flow. Every device is sg13_hv MOS, rppd or cap_cmim, for 3.0 to 3.6 V and -40 to 85 C.
 
 The design absorbs its parasitics instead of fighting them. Each integrator's time constant contains the CFOA's X resistance, the capacitance on its Z node and the loaded gain of its W follower, so the drawn R1, R2, C1 and C2 sit below their nominal values and f0 is centred on the loaded loop. The bias is a beta multiplier on rppd, the same material as R1 and R2, and every follower sits in its own well with its bulk on its source, free of body effect. Rx and the W output resistance therefore track R1 over process and temperature (Rx/R1 stays within 0.102 to 0.109 over the three corners), and f0 follows R1C1. Two replicas of the CFOA input diamond in the bias cell give the summers' Y inputs taps at REF - 3/2 Vos and REF - 4/3 Vos, which null the systematic offset at LP and BR. Lead capacitors across the HP summer's BP and LP resistors cancel most of its lag. The loop nodes drive no pin: each output has its own buffer, a quarter-scale copy of the CFOA's Z to W follower fed from that CFOA's Z node, so a load of up to 5 pF in parallel with 10 kOhm moves neither f0 nor the notch, and in PD the pins float.
 
@@ -20,7 +20,12 @@ The design absorbs its parasitics instead of fighting them. Each integrator's ti
                 +-- r||Cf ----- BP                                                        |
                 +-- r||Cf ----- LP <------------------------------------------------------+
 
-                            CFOA4 notch summer: Y = YSN, X <- r from HP, r from LP, r from BR, W = BR
+                            CFOA4 notch summer: X <- r from HP, r from LP, r from W4 through the feedback gate
+                            Y4 <- YSN (AP low), 4/11 of BP (AP high), 6/11 of BP (AP and OMODE high)
+
+   AP IMODE OMODE --> modesw: IN gate (IMODE low), IIN gate to X1 (IMODE high),
+                              feedback gate (OMODE low), Z4 to IOUT (OMODE high), Y4 selector
+   all-pass divider: BP to VREF in 11 units of r, taps at 6/11 and 4/11, each section bridged by cap_cmim
 
    Z of CFOA1..4 --> outbuf (quarter-scale Z-W follower) --/\/\ 260 Ohm--> pins HP, BP, LP, BR
 
@@ -32,7 +37,7 @@ The design absorbs its parasitics instead of fighting them. Each integrator's ti
    offtrim: 1, 2, 4, 8 PMOS units from the bias mirror, steered into the output or through a 1:1 NMOS mirror by the sign
 ```
 
-Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode mirrors that copy both X device currents to Z) followed by an identical diamond from Z to W. Rl is the passive phase lead, an rppd of about 130 Ohm in series with C1 and C2, and Cf a 0.4 pF cap_cmim. All seven summing resistors r are 4 kOhm, R2 is two R1 in series, and C1 equals C2 at every code. At the reset code 29 each bank equals the former 5.0 pF cap_cmim. One CFOA with its PD switches is drawn in Magic and its extracted netlist fills the four slots.
+Each CFOA is a CCII+ (a class-AB diamond follower from Y to X and cascode mirrors that copy both X device currents to Z) followed by an identical diamond from Z to W. Rl is the passive phase lead, an rppd of about 130 Ohm in series with C1 and C2, and Cf a 0.43 pF cap_cmim. All seven summing resistors r are 4 kOhm, R2 is two R1 in series, and C1 equals C2 at every code. At the reset code 29 each bank equals the former 5.0 pF cap_cmim. One CFOA with its PD switches is drawn in Magic and its extracted netlist fills the four slots.
 
 ![Layout of the CFOA leaf, 101 x 82 um](doc/plots/cfoa_layout.png)
 
@@ -100,6 +105,9 @@ The response plot is drawn by doc/plots/plot_response.py from the filter_ac run 
 | LP, BP, HP, BR | output | each drives up to 5 pF in parallel with 10 kOhm through its own buffer; floats in PD (705 to 736 kOhm at 2 MHz over the corners, feedthrough from IN at most -116.9 dB) |
 | VREF | input | mid-rail reference, VDD/2, source impedance at most 50 Ohm |
 | PD | input | high turns every current off |
+| AP, IMODE, OMODE | input, VDD level | all-pass at BR (or IOUT), current input at IIN, current output at IOUT; must not float |
+| IIN | input | current input to the HP summer's X node, near VREF, 23 to 37 Ohm at 1 MHz |
+| IOUT | output | current output from the notch summer's Z node, about 350 kOhm at 1 MHz, to be held within 0.2 V of VREF |
 | RSTN | input, VDDD level | low sets the f0 code to 29 and both offset codes to 0 |
 | SCK, SDI, CSB | input, VDDD level | serial write of 16-bit frames, MSB first, SDI sampled on rising SCK while CSB is low, SCK at most 50 MHz |
 | SDO | output, VDDD level | the addressed register, shifted out during the next frame |
