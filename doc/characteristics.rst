@@ -15,9 +15,9 @@
      - source
    * - f0_norm, BP peak times R1C1(corner)/R1C1(tt)
      - 4.7 to 5.3
-     - 4.904
-     - 4.993
-     - 5.050
+     - 4.902
+     - 4.963
+     - 5.036
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
@@ -25,7 +25,7 @@
    * - f0, not normalised
      -
      - 4.018
-     - 4.993
+     - 4.963
      - 6.251
      - MHz
      - 3 corners, 30 samples, 9 crossings
@@ -33,9 +33,9 @@
      - extracted CFOA
    * - Q
      - 0.62 to 0.85
-     - 0.688
-     - 0.697
-     - 0.706
+     - 0.691
+     - 0.700
+     - 0.709
      -
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
@@ -43,7 +43,7 @@
    * - BP peak gain into 10 kOhm
      -
      - -0.70
-     - -0.52
+     - -0.50
      - -0.36
      - dB
      - 3 corners, 30 samples, 9 crossings
@@ -51,27 +51,27 @@
      - extracted CFOA
    * - notch depth
      - at least 26
-     - 39.8
-     - 41.4
-     - 45.1
+     - 40.1
+     - 47.8
+     - 59.6
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch against the BP peak frequency
      - -2 to +2
-     - -1.56
-     - -1.00
-     - -0.21
+     - -1.38
+     - -0.81
+     - -0.03
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - the same with VREF at 0 Ohm
      - -2 to +2
-     - -1.78
-     - -1.23
-     - -0.45
+     - -1.65
+     - -1.09
+     - -0.31
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
@@ -79,43 +79,43 @@
    * - notch depth with VREF at 0 Ohm
      - at least 26
      - 34.3
-     - 34.9
-     - 35.6
+     - 36.8
+     - 37.7
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0_norm with VREF at 0 Ohm
      - 4.7 to 5.3
-     - 4.890
-     - 4.976
-     - 5.032
+     - 4.889
+     - 4.950
+     - 5.018
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0_norm without output loads
      - 4.7 to 5.3
-     - 4.902
-     - 4.991
-     - 5.047
+     - 4.900
+     - 4.961
+     - 5.034
      - MHz
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - Q without output loads
      - 0.62 to 0.85
-     - 0.689
-     - 0.698
-     - 0.707
+     - 0.691
+     - 0.700
+     - 0.710
      -
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - HP gain above the input, 1 pF
      -
-     - 0.19
-     - 0.35
+     - 0.15
+     - 0.29
      - 0.52
      - dB
      - 3 corners, 30 samples, 9 crossings
@@ -123,8 +123,8 @@
      - extracted CFOA
    * - f0_norm, 5 pF and 10 kOhm on every output
      - 4.7 to 5.3
-     - 4.800
-     - 4.885
+     - 4.796
+     - 4.858
      - 4.945
      - MHz
      - 3 corners, 30 samples, 9 crossings
@@ -132,44 +132,44 @@
      - extracted CFOA
    * - Q, 5 pF
      - 0.62 to 0.85
-     - 0.724
-     - 0.734
-     - 0.743
+     - 0.728
+     - 0.737
+     - 0.748
      -
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch depth, 5 pF
      - at least 26
-     - 40.0
-     - 41.6
-     - 45.3
+     - 40.3
+     - 48.0
+     - 59.9
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch against the BP peak, 5 pF
      - -2 to +2
-     - 0.57
-     - 1.18
-     - 1.92
+     - 0.75
+     - 1.33
+     - 2.11
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - HP gain above the input, 5 pF
      - at most 2
-     - -0.73
-     - -0.55
-     - -0.40
+     - -0.71
+     - -0.59
+     - -0.47
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - f0 at the trimmed code
      - 4.95 to 5.05
-     - 4.987
-     - 4.993
+     - 4.984
+     - 5.002
      - 5.017
      - MHz
      - 3 corners, 9 crossings
@@ -178,7 +178,7 @@
    * - trimmed code
      -
      - 4
-     - 29
+     - 28
      - 61
      -
      - 3 corners, 9 crossings
@@ -187,8 +187,8 @@
    * - Q at the trimmed code
      - 0.62 to 0.85
      - 0.697
-     - 0.697
-     - 0.699
+     - 0.700
+     - 0.701
      -
      - 3 corners, 9 crossings
      - trim, crossings
@@ -196,8 +196,8 @@
    * - notch depth at the trimmed code
      - at least 26
      - 38.7
-     - 41.4
-     - 46.6
+     - 48.1
+     - 54.7
      - dB
      - 3 corners, 9 crossings
      - trim, crossings
@@ -205,7 +205,7 @@
    * - notch against the BP peak, trimmed
      - -2 to +2
      - -1.74
-     - -1.00
+     - -0.83
      - -0.45
      - %
      - 3 corners, 9 crossings
@@ -213,8 +213,8 @@
      - extracted CFOA
    * - LP gain at 25 MHz, AC, trimmed
      - at most -26
-     - -34.0
-     - -33.2
+     - -34.1
+     - -33.4
      - -32.5
      - dB
      - 3 corners, 9 crossings
@@ -223,7 +223,7 @@
    * - f0 step to the neighbouring codes, trimmed
      - at most 1.0
      - 0.632
-     - 0.796
+     - 0.801
      - 1.004
      - %
      - 3 corners, 9 crossings
@@ -232,7 +232,7 @@
    * - codes spare below the trimmed code
      - at least 4
      - 4
-     - 29
+     - 28
      - 61
      -
      - 3 corners, 9 crossings
@@ -241,7 +241,7 @@
    * - codes spare above the trimmed code
      - at least 4
      - 2
-     - 34
+     - 35
      - 59
      -
      - 3 corners, 9 crossings
@@ -250,7 +250,7 @@
    * - f0 at code 0
      -
      - 5.220
-     - 6.479
+     - 6.437
      - 8.112
      - MHz
      - 3 corners, 9 crossings
@@ -259,7 +259,7 @@
    * - f0 at code 63
      -
      - 3.167
-     - 3.937
+     - 3.915
      - 4.933
      - MHz
      - 3 corners, 9 crossings
@@ -276,36 +276,36 @@
      - extracted CFOA
    * - LP settling after an f0 code write, PD low
      - at most 1 (tt)
-     - 0.310
-     - 0.310
-     - 0.310
+     - 0.311
+     - 0.311
+     - 0.311
      - us
      - tt only
      - code_write
      - extracted CFOA
    * - LP gain at 1 MHz, transient
      - -0.5 to +0.5
-     - -0.09
-     - 0.01
-     - 0.11
+     - -0.15
+     - -0.03
+     - 0.07
      - dB
      - 3 corners
      - tran
      - extracted CFOA
    * - LP gain at 25 MHz, transient
      - at most -26 (tt)
-     - -38.3
-     - -33.3
-     - -28.2
+     - -39.0
+     - -33.7
+     - -28.5
      - dB
      - 3 corners
      - tran
      - extracted CFOA
    * - LP HD3, 0.6 Vpp at 500 kHz
      - at most -55 (stretch, tt)
-     - -78.9
-     - -78.9
-     - -78.9
+     - -79.4
+     - -79.4
+     - -79.4
      - dBc
      - tt only
      - hd3
@@ -339,9 +339,9 @@
      - drawn CFOA cell, extracted
    * - wake, LP within 1% of its step
      - at most 1
-     - 0.554
-     - 0.620
-     - 0.737
+     - 0.555
+     - 0.622
+     - 0.741
      - us
      - 3 corners, 9 crossings
      - wake, crossings
@@ -359,25 +359,25 @@
      - at most 1000
      - 0.59
      - 0.87
-     - 9.15
+     - 10.32
      - nA
      - 3 corners
      - supply
      - extracted CFOA
    * - PD supply current, IN at VSS
      -
-     - 0.67
-     - 0.89
-     - 12.13
+     - 0.66
+     - 0.95
+     - 17.39
      - nA
      - 3 corners
      - supply
      - extracted CFOA
    * - PD supply current, IN at VDD
      -
-     - 0.10
-     - 0.10
-     - 6.70
+     - 0
+     - 0.13
+     - 7.35
      - nA
      - 3 corners
      - supply
@@ -402,9 +402,9 @@
      - extracted CFOA
    * - LP DC offset, IN at VREF
      - -80 to +80
-     - -97.7
-     - 7.9
-     - 90.8
+     - -91.8
+     - 7.8
+     - 89.1
      - mV
      - 3 corners, 30 samples, 9 crossings
      - filter_dc, crossings
@@ -412,7 +412,7 @@
    * - BP DC offset
      -
      - -106.2
-     - 1.3
+     - 1.4
      - 108.2
      - mV
      - 3 corners, 30 samples, 9 crossings
@@ -429,9 +429,9 @@
      - extracted CFOA
    * - BR DC offset
      -
-     - -80.8
+     - -87.3
      - -8.0
-     - 101.4
+     - 99.2
      - mV
      - 3 corners, 30 samples, 9 crossings
      - filter_dc, crossings
@@ -440,16 +440,16 @@
      - -10 to +10
      - -3.9
      - 0
-     - 3.5
+     - 3.9
      - mV
      - 3 corners, 30 samples, 9 crossings
      - offset, crossings
      - extracted CFOA
    * - BR DC offset after the offset trim
      - -10 to +10
-     - -2.7
-     - 0.7
-     - 2.6
+     - -2.5
+     - 0.8
+     - 2.7
      - mV
      - 3 corners, 30 samples, 9 crossings
      - offset, crossings
@@ -474,44 +474,44 @@
      - extracted CFOA
    * - LP offset step, one code
      -
-     - 6.82
-     - 7.56
-     - 8.69
+     - 6.81
+     - 7.55
+     - 8.68
      - mV
      - 3 corners, 30 samples, 9 crossings
      - offset, crossings
      - extracted CFOA
    * - BR offset step, one code
      -
-     - 5.14
-     - 5.52
-     - 6.25
+     - 5.17
+     - 5.55
+     - 6.28
      - mV
      - 3 corners, 30 samples, 9 crossings
      - offset, crossings
      - extracted CFOA
    * - LP feedthrough from IN in PD, 0.3 V at 2 MHz
      - at most -60
-     - -118.4
-     - -118.1
-     - -117.9
+     - -116.4
+     - -116.1
+     - -115.9
      - dB
      - 3 corners
      - pd_outputs
      - extracted CFOA
    * - HP feedthrough from IN in PD
      - at most -60
-     - -117.2
-     - -117.2
-     - -117.0
+     - -116.1
+     - -116.1
+     - -115.8
      - dB
      - 3 corners
      - pd_outputs
      - extracted CFOA
    * - LP pin impedance in PD at 2 MHz
      - at least 100
-     - 718
-     - 718
+     - 717
+     - 717
      - 731
      - kOhm
      - 3 corners
@@ -521,7 +521,7 @@
      - at least 100
      - 705
      - 708
-     - 731
+     - 732
      - kOhm
      - 3 corners
      - pd_outputs
@@ -688,11 +688,155 @@
      - tt only
      - macro
      - extracted CFOA with the RTL in Icarus
+   * - all-pass ripple at BR with AP high, 0.1 to 10 MHz
+     - at most 0.5
+     - 0.26
+     - 0.30
+     - 0.32
+     - dB
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - all-pass phase at the BP peak against the ideal
+     - -10 to +10
+     - -12.8
+     - -11.8
+     - -11.1
+     - deg
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - f0_norm in transimpedance mode, IIN to BP
+     - 4.7 to 5.3
+     - 4.894
+     - 4.894
+     - 4.906
+     - MHz
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - Q in transimpedance mode
+     - 0.62 to 0.85
+     - 0.688
+     - 0.690
+     - 0.692
+     -
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - LP transimpedance against r
+     - -0.5 to +0.5
+     - -0.06
+     - 0.04
+     - 0.13
+     - dB
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - current-mode notch depth, IOUT against IIN
+     - at least 26
+     - 35.0
+     - 35.4
+     - 36.2
+     - dB
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - current gain against r/(r + 2 Rx)
+     - -0.5 to +0.5
+     - -0.23
+     - -0.21
+     - -0.19
+     - dB
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - transconductance against 1/(r + 2 Rx)
+     - -0.5 to +0.5
+     - -0.29
+     - -0.26
+     - -0.23
+     - dB
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - current-mode all-pass ripple, 0.1 to 10 MHz
+     - at most 0.5
+     - 0.38
+     - 0.41
+     - 0.41
+     - dB
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - IIN impedance at 1 MHz
+     - at most 100
+     - 22.9
+     - 27.7
+     - 37.4
+     - Ohm
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - IOUT impedance at 1 MHz
+     - at least 100
+     - 337
+     - 350
+     - 362
+     - kOhm
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - IOUT DC current held at VREF, reset offset codes
+     -
+     - -1.97
+     - -1.87
+     - -0.92
+     - uA
+     - 3 corners
+     - filter_modes
+     - extracted CFOA
+   * - settling after a select pin toggles, slowest edge
+     - at most 1
+     - 0.118
+     - 0.138
+     - 0.162
+     - us
+     - 3 corners
+     - mode_settle
+     - extracted CFOA
+   * - PD supply current, AP, IMODE and OMODE high
+     - at most 1000
+     - 1.38
+     - 1.76
+     - 11.77
+     - nA
+     - 3 corners
+     - supply
+     - extracted CFOA
+   * - IN gate on-resistance, VREF +-0.3 V
+     - at most 40
+     - 18.9
+     - 22.1
+     - 29.9
+     - Ohm
+     - 3 corners
+     - modesw
+     - mode-select cell alone
+   * - feedback gate on-resistance, VREF +-0.3 V
+     - at most 40
+     - 20.1
+     - 23.4
+     - 29.8
+     - Ohm
+     - 3 corners
+     - modesw
+     - mode-select cell alone
    * - LP difference, model against transistors, 0.1 to 10 MHz
      - at most 0.5
-     - 0.040
-     - 0.054
-     - 0.074
+     - 0.041
+     - 0.055
+     - 0.076
      - dB
      - 3 corners
      - model

@@ -105,7 +105,7 @@ Pins
    * - LP, BP, HP, BR
      - output
      - against VREF, each rated for up to 5 pF in parallel with 10 kOhm.
-       Floats in PD (705 to 736 kOhm at 2 MHz)
+       Floats in PD (705 to 735 kOhm at 2 MHz)
    * - VREF
      - input
      - mid-rail reference, VDD/2, source impedance at most 50 Ohm
@@ -218,23 +218,23 @@ The BR pin follows Z4 and stays near VREF while IOUT is held there.
      - limit
    * - all-pass ripple at BR, 0.1 to 10 MHz
      - 0.30 dB
-     - 0.31 dB
-     - 0.25 dB
+     - 0.32 dB
+     - 0.26 dB
      - at most 0.5
    * - all-pass phase at the BP peak, against the ideal
-     - -11.9 deg
+     - -11.8 deg
      - -11.1 deg
-     - -12.9 deg
+     - -12.8 deg
      - -10 to +10, not met
    * - notch with AP low and the divider in place
-     - 48.0 dB
-     - 44.6 dB
-     - 61.3 dB
+     - 47.8 dB
+     - 44.4 dB
+     - 59.6 dB
      - at least 26
    * - f0_norm in transimpedance mode
-     - 4.922 MHz
-     - 4.935 MHz
-     - 4.931 MHz
+     - 4.894 MHz
+     - 4.906 MHz
+     - 4.902 MHz
      - 4.7 to 5.3
    * - Q in transimpedance mode
      - 0.690
@@ -247,8 +247,8 @@ The BR pin follows Z4 and stays near VREF while IOUT is held there.
      - +0.13 dB
      - -0.5 to +0.5
    * - current-mode notch depth
-     - 35.5 dB
-     - 35.1 dB
+     - 35.4 dB
+     - 35.0 dB
      - 36.2 dB
      - at least 26
    * - current gain against r/(r + 2 Rx)
@@ -263,7 +263,7 @@ The BR pin follows Z4 and stays near VREF while IOUT is held there.
      - -0.5 to +0.5
    * - current-mode all-pass ripple, 0.1 to 10 MHz
      - 0.41 dB
-     - 0.42 dB
+     - 0.41 dB
      - 0.38 dB
      - at most 0.5
    * - IIN impedance at 1 MHz
@@ -282,14 +282,14 @@ The BR pin follows Z4 and stays near VREF while IOUT is held there.
      - -0.93 uA
      -
    * - settling after a select pin toggles
-     - MODE_SETTLE_TT
-     - MODE_SETTLE_SS
-     - MODE_SETTLE_FF
+     - 0.14 us
+     - 0.16 us
+     - 0.12 us
      - at most 1 us
 
 From the filter_modes and mode_settle testbenches in the signoff run of the
 CI, extracted CFOA. The gains are taken at 100 kHz, where the notch lies 0.004 dB below its
-passband. In transimpedance mode f0 lies 1.3% below that of voltage mode,
+passband. In transimpedance mode f0 lies 1.4% below that of voltage mode,
 and the f0 code found in voltage mode leaves it there. Whether the IIN gate's
 capacitance on X1 or the summer's lower noise gain moves it was not
 separated. The
@@ -342,9 +342,9 @@ PD and wake
 ~~~~~~~~~~~
 
 PD is a CMOS input at VDD level and must not float. With PD high the macro
-draws at most 9.1 nA at ff with IN at VREF (12.1 nA with IN at VSS), and the
-four pins float: each shows 705 to 736 kOhm at 2 MHz over the corners, and
-a 0.3 V sine on IN reaches no pin above -116.9 dB. A following stage that must hold a level in
+draws at most 10.3 nA at ff with IN at VREF (17.4 nA with IN at VSS), and the
+four pins float: each shows 705 to 735 kOhm at 2 MHz over the corners, and
+a 0.3 V sine on IN reaches no pin above -115.8 dB. A following stage that must hold a level in
 PD needs its own bias. After PD falls, the bias restarts and LP is within
 1% of its final value 0.62 us later at tt, 0.74 us at ss and 0.55 us at
 ff, and within 0.56 to 0.71 us over the crossings. Allow 0.8 us before
@@ -409,7 +409,7 @@ AP, IMODE and OMODE are static CMOS inputs at VDD level and must not float.
 A pin at mid-supply turns on both devices of its first inverter, tens of uA
 (estimate). Toggled with PD low, the selected output settles within 1% in
 the time the table above gives. With every select pin high in PD the macro
-draws PD_MODES_FF at ff.
+draws 11.8 nA at ff with IN at VREF (supply).
 
 f0 trim
 -------
@@ -430,7 +430,7 @@ Each code line passes a level shifter, levelup, from VDDD to VDD: a
 cross-coupled hv latch set by hv NMOS whose gates see the core level, with no
 static current. A capacitor from the latch to a preset tie sets the state
 that the shifter takes while VDD rises and VDDD is still off. The ties hold
-the reset code 29, which gives 5.0 MHz at tt, so the macro powers up at its
+the reset code 29, which gives 4.96 MHz at tt, so the macro powers up at its
 untrimmed f0 until the code lines are driven.
 
 .. list-table::
@@ -441,37 +441,37 @@ untrimmed f0 until the code lines are driven.
      - ss
      - ff
    * - untrimmed f0 (code 29)
-     - 4.996 MHz
-     - 4.182 MHz
-     - 6.106 MHz
+     - 4.963 MHz
+     - 4.156 MHz
+     - 6.063 MHz
    * - trimmed code
-     - 29
+     - 28
      - 8
-     - 57
+     - 56
    * - f0 at the trimmed code
-     - 4.996 MHz
-     - 5.017 MHz
+     - 5.002 MHz
+     - 4.984 MHz
      - 5.001 MHz
    * - Q at the trimmed code
-     - 0.697
-     - 0.699
-     - 0.696
+     - 0.700
+     - 0.701
+     - 0.700
    * - notch depth at the trimmed code, and its offset from f0
-     - 42.4 dB at -1.08%
-     - 44.8 dB at -1.40%
-     - 41.7 dB at -0.85%
+     - 48.1 dB at -0.83%
+     - 54.7 dB at -1.11%
+     - 45.9 dB at -0.61%
    * - f0 step to the neighbouring codes
      - 0.80%
-     - 0.97%
-     - 0.65%
+     - 0.96%
+     - 0.66%
    * - codes spare below and above
-     - 29, 34
+     - 28, 35
      - 8, 55
-     - 57, 6
+     - 56, 7
    * - f0 at code 0 and at code 63
-     - 6.483, 3.939 MHz
-     - 5.431, 3.296 MHz
-     - 7.921, 4.816 MHz
+     - 6.437, 3.915 MHz
+     - 5.394, 3.277 MHz
+     - 7.861, 4.785 MHz
 
 These come from the trim bench of ``signoff run signoff/drucfoabiquad.toml``
 with the extracted CFOA, the untrimmed f0 from its filter_ac bench. The
@@ -909,7 +909,7 @@ outputs (YS, ys2 and through the ladder YSH and YSN) are parked on VREF, the
 gates of each diamond's output devices are parked on their own source so
 that X and W float whatever pulls them, and a series switch opens every
 level shifter. The output buffers hold their output devices off in the same
-way, so every pin floats behind its rppd. Supply current in PD is 9.1 nA
+way, so every pin floats behind its rppd. Supply current in PD is 10.3 nA
 at ff with IN at VREF (supply, same run).
 
 .. list-table::
@@ -920,15 +920,15 @@ at ff with IN at VREF (supply, same run).
      - ss
      - ff
    * - feedthrough of a 0.3 V 2 MHz sine on IN to LP
-     - -118.1 dB
-     - -118.4 dB
-     - -117.9 dB
+     - -116.1 dB
+     - -116.4 dB
+     - -115.9 dB
    * - the same to HP (worst pin)
-     - -117.2 dB
-     - -117.2 dB
-     - -117.0 dB
+     - -116.1 dB
+     - -116.2 dB
+     - -115.8 dB
    * - LP pin impedance at 2 MHz, load removed
-     - 718 kOhm
+     - 717 kOhm
      - 731 kOhm
      - 731 kOhm
 

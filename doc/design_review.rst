@@ -764,7 +764,7 @@ ff, in the signoff run of the CI.
      - high
      - The divider runs from BP to VREF and the selector at Y4 chooses
        YSN or a tap.
-     - filter_modes, notch with AP low: 48.0 / 44.6 / 61.3 dB at tt / ss /
+     - filter_modes, notch with AP low: 47.8 / 44.4 / 59.6 dB at tt / ss /
        ff; filter_ac over 30 samples (row notch_ap_low_mismatch).
    * - M4
      - With OMODE high X4 carries signal current through Rx, so the current
@@ -794,8 +794,8 @@ ff, in the signoff run of the CI.
        the ideal ratios), and a cap_cmim across each section (0.8, 2.0 and
        1.0 pF) so that the divider is flat. Not built for the phase: a
        faster notch summer or a lead in the BR buffer.
-     - filter_modes: ripple 0.30 / 0.31 / 0.25 dB, current-mode 0.41 /
-       0.42 / 0.38 dB; phase -11.9 / -11.1 / -12.9 deg, pending.
+     - filter_modes: ripple 0.30 / 0.32 / 0.26 dB, current-mode 0.41 /
+       0.41 / 0.38 dB; phase -11.8 / -11.1 / -12.8 deg, pending.
    * - A2
      - With AP high Y4 leaves YSN, so the all-pass output carries three
        times CFOA4's Y to X offset and BP's offset: -13.1 mV at tt (run),
@@ -820,7 +820,8 @@ ff, in the signoff run of the CI.
      - medium
      - Stated in the datasheet. The cause (the IIN gate on X1 or the
        noise gain) was not separated.
-     - filter_modes: transimpedance f0_norm 4.922 / 4.935 / 4.931 MHz.
+     - filter_modes: transimpedance f0_norm 4.894 / 4.906 / 4.902 MHz,
+       voltage mode 4.963 / 4.971 / 4.977 MHz.
    * - A5
      - IOUT's DC current with the voltage-mode offset codes is CFOA4's Y to X
        offset over r, up to about 4 uA at ss and ff (derived).
@@ -833,7 +834,7 @@ ff, in the signoff run of the CI.
        BP peak, about 10 dB shallower than in voltage mode.
      - low
      - The current-mode notch row holds at 26 dB. Stated.
-     - filter_modes: current-mode notch 35.5 / 35.1 / 36.2 dB.
+     - filter_modes: current-mode notch 35.4 / 35.0 / 36.2 dB.
    * - A7
      - The IN, IIN and IOUT gates see a rail on one side in PD, so 0.45 and
        0.4 um devices would carry 3.6 V across the oxide.
@@ -845,7 +846,7 @@ ff, in the signoff run of the CI.
      - medium
      - mode_settle holds 200 mV on IN and the same current into IIN and
        takes 1% of the selected output's settled level.
-     - mode_settle: MODE_SETTLE_ROW.
+     - mode_settle: slowest edge 0.14 / 0.16 / 0.12 us.
    * - A9
      - A floating select pin turns on both devices of its first inverter,
        tens of uA (estimate).

@@ -20,7 +20,7 @@ Fix: eleven units of r with taps at 4/11 and 6/11 (12/11 of the ideal
 ratios, in units of r so that they hold by matching), and a cap_cmim across
 each section of the divider (0.8 pF across five units, 2.0 pF across two,
 1.0 pF across four), 16 ns in each, which makes the divider flat. Ripple is
-0.25 to 0.31 dB at BR and 0.38 to 0.42 dB at IOUT over the corners. The
+0.26 to 0.32 dB at BR and 0.38 to 0.41 dB at IOUT over the corners. The
 phase at the BP peak stays at -11 to -13 deg, and that row is pending.
 
 A second trap on the way: the filter_modes testbench first held IOUT on the

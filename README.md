@@ -48,34 +48,34 @@ The main rows of the datasheet's characteristics table. Typ is the figure at tt 
 <!-- results table: made by doc/tables/characteristics.py; edit that script, not the table -->
 | figure | limit | min | typ | max | unit | over | bench | source |
 |---|---|---|---|---|---|---|---|---|
-| f0_norm, BP peak times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 | 4.904 | 4.993 | 5.050 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| Q | 0.62 to 0.85 | 0.688 | 0.697 | 0.706 |  | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| notch depth | at least 26 | 39.8 | 41.4 | 45.1 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| notch against the BP peak frequency | -2 to +2 | -1.56 | -1.00 | -0.21 | % | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| f0_norm, 5 pF and 10 kOhm on every output | 4.7 to 5.3 | 4.800 | 4.885 | 4.945 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| notch depth, 5 pF | at least 26 | 40.0 | 41.6 | 45.3 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| f0 at the trimmed code | 4.95 to 5.05 | 4.987 | 4.993 | 5.017 | MHz | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
-| Q at the trimmed code | 0.62 to 0.85 | 0.697 | 0.697 | 0.699 |  | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
-| notch depth at the trimmed code | at least 26 | 38.7 | 41.4 | 46.6 | dB | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
-| LP gain at 25 MHz, AC, trimmed | at most -26 | -34.0 | -33.2 | -32.5 | dB | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
-| f0 step to the neighbouring codes, trimmed | at most 1.0 | 0.632 | 0.796 | 1.004 | % | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
-| codes spare below the trimmed code | at least 4 | 4 | 29 | 61 |  | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
-| codes spare above the trimmed code | at least 4 | 2 | 34 | 59 |  | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| f0_norm, BP peak times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 | 4.902 | 4.963 | 5.036 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| Q | 0.62 to 0.85 | 0.691 | 0.700 | 0.709 |  | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch depth | at least 26 | 40.1 | 47.8 | 59.6 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch against the BP peak frequency | -2 to +2 | -1.38 | -0.81 | -0.03 | % | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| f0_norm, 5 pF and 10 kOhm on every output | 4.7 to 5.3 | 4.796 | 4.858 | 4.945 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch depth, 5 pF | at least 26 | 40.3 | 48.0 | 59.9 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| f0 at the trimmed code | 4.95 to 5.05 | 4.984 | 5.002 | 5.017 | MHz | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| Q at the trimmed code | 0.62 to 0.85 | 0.697 | 0.700 | 0.701 |  | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| notch depth at the trimmed code | at least 26 | 38.7 | 48.1 | 54.7 | dB | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| LP gain at 25 MHz, AC, trimmed | at most -26 | -34.1 | -33.4 | -32.5 | dB | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| f0 step to the neighbouring codes, trimmed | at most 1.0 | 0.632 | 0.801 | 1.004 | % | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| codes spare below the trimmed code | at least 4 | 4 | 28 | 61 |  | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
+| codes spare above the trimmed code | at least 4 | 2 | 35 | 59 |  | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
 | code bits wrong after VDD rises with VDDD at 0 V | 0 | 0 | 0 | 0 |  | 3 corners, 9 crossings | powerup, crossings | extracted CFOA |
-| LP settling after an f0 code write, PD low | at most 1 (tt) | 0.310 | 0.310 | 0.310 | us | tt only | code_write | extracted CFOA |
-| LP gain at 1 MHz, transient | -0.5 to +0.5 | -0.09 | 0.01 | 0.11 | dB | 3 corners | tran | extracted CFOA |
-| LP gain at 25 MHz, transient | at most -26 (tt) | -38.3 | -33.3 | -28.2 | dB | 3 corners | tran | extracted CFOA |
-| LP HD3, 0.6 Vpp at 500 kHz | at most -55 (stretch, tt) | -78.9 | -78.9 | -78.9 | dBc | tt only | hd3 | extracted CFOA |
+| LP settling after an f0 code write, PD low | at most 1 (tt) | 0.311 | 0.311 | 0.311 | us | tt only | code_write | extracted CFOA |
+| LP gain at 1 MHz, transient | -0.5 to +0.5 | -0.15 | -0.03 | 0.07 | dB | 3 corners | tran | extracted CFOA |
+| LP gain at 25 MHz, transient | at most -26 (tt) | -39.0 | -33.7 | -28.5 | dB | 3 corners | tran | extracted CFOA |
+| LP HD3, 0.6 Vpp at 500 kHz | at most -55 (stretch, tt) | -79.4 | -79.4 | -79.4 | dBc | tt only | hd3 | extracted CFOA |
 | CFOA bandwidth at gain 2, 4 kOhm feedback | at least 60 | 146.3 | 181.8 | 225.5 | MHz | 3 corners | cfoa_gain2 | extracted CFOA |
 | CFOA peaking at gain 2 | at most 2 | 0 | 0 | 0.05 | dB | 3 corners | cfoa_gain2 | extracted CFOA |
 | drawn CFOA cell alone, bandwidth at gain 2 | at least 60 | 146.3 | 181.8 | 225.5 | MHz | 3 corners | cfoa_cell_gain2 | drawn CFOA cell, extracted |
-| wake, LP within 1% of its step | at most 1 | 0.554 | 0.620 | 0.737 | us | 3 corners, 9 crossings | wake, crossings | extracted CFOA |
+| wake, LP within 1% of its step | at most 1 | 0.555 | 0.622 | 0.741 | us | 3 corners, 9 crossings | wake, crossings | extracted CFOA |
 | active supply current | at most 4 (tt) | 2.20 | 3.06 | 4.26 | mA | 3 corners | supply | extracted CFOA |
-| PD supply current, IN at VREF | at most 1000 | 0.59 | 0.87 | 9.15 | nA | 3 corners | supply | extracted CFOA |
+| PD supply current, IN at VREF | at most 1000 | 0.59 | 0.87 | 10.32 | nA | 3 corners | supply | extracted CFOA |
 | supply current after a 10 us ramp over forced start | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 |  | 3 corners, 9 crossings | startup, crossings | extracted CFOA |
-| LP DC offset, IN at VREF | -80 to +80 | -97.7 | 7.9 | 90.8 | mV | 3 corners, 30 samples, 9 crossings | filter_dc, crossings | extracted CFOA |
-| LP DC offset after the offset trim | -10 to +10 | -3.9 | 0 | 3.5 | mV | 3 corners, 30 samples, 9 crossings | offset, crossings | extracted CFOA |
-| BR DC offset after the offset trim | -10 to +10 | -2.7 | 0.7 | 2.6 | mV | 3 corners, 30 samples, 9 crossings | offset, crossings | extracted CFOA |
+| LP DC offset, IN at VREF | -80 to +80 | -91.8 | 7.8 | 89.1 | mV | 3 corners, 30 samples, 9 crossings | filter_dc, crossings | extracted CFOA |
+| LP DC offset after the offset trim | -10 to +10 | -3.9 | 0 | 3.9 | mV | 3 corners, 30 samples, 9 crossings | offset, crossings | extracted CFOA |
+| BR DC offset after the offset trim | -10 to +10 | -2.5 | 0.8 | 2.7 | mV | 3 corners, 30 samples, 9 crossings | offset, crossings | extracted CFOA |
 | trim register testbench failures | 0 | 0 | 0 | 0 |  | one run | logic | RTL in Icarus |
 | trim register outputs unknown after reset or a frame | 0 | 0 | 0 | 0 |  | one run | logic | RTL and final netlist in Icarus |
 | trim register set-up slack, slow corner, 5% derate | at least 0 | 2.94 | 2.94 | 2.94 | ns | one run | flow | routed register, stock flow |
@@ -86,23 +86,32 @@ The main rows of the datasheet's characteristics table. Typ is the figure at tt 
 | f0 move written over SCK, SDI and CSB, against the AC search | -0.3 to +0.3 (tt) | -0.19 | -0.19 | -0.19 | % | tt only | macro | extracted CFOA with the RTL in Icarus |
 | LP move written over the serial port, against the offset search | -2 to +2 (tt) | 0 | 0 | 0 | mV | tt only | macro | extracted CFOA with the RTL in Icarus |
 | wrong code bits at the switch gates after the writes | 0 (tt) | 0 | 0 | 0 |  | tt only | macro | extracted CFOA with the RTL in Icarus |
-| LP difference, model against transistors, 0.1 to 10 MHz | at most 0.5 | 0.040 | 0.054 | 0.074 | dB | 3 corners | model | model against extracted CFOA |
+| all-pass ripple at BR with AP high, 0.1 to 10 MHz | at most 0.5 | 0.26 | 0.30 | 0.32 | dB | 3 corners | filter_modes | extracted CFOA |
+| all-pass phase at the BP peak against the ideal | -10 to +10 | -12.8 | -11.8 | -11.1 | deg | 3 corners | filter_modes | extracted CFOA |
+| f0_norm in transimpedance mode, IIN to BP | 4.7 to 5.3 | 4.894 | 4.894 | 4.906 | MHz | 3 corners | filter_modes | extracted CFOA |
+| current-mode notch depth, IOUT against IIN | at least 26 | 35.0 | 35.4 | 36.2 | dB | 3 corners | filter_modes | extracted CFOA |
+| current gain against r/(r + 2 Rx) | -0.5 to +0.5 | -0.23 | -0.21 | -0.19 | dB | 3 corners | filter_modes | extracted CFOA |
+| current-mode all-pass ripple, 0.1 to 10 MHz | at most 0.5 | 0.38 | 0.41 | 0.41 | dB | 3 corners | filter_modes | extracted CFOA |
+| IIN impedance at 1 MHz | at most 100 | 22.9 | 27.7 | 37.4 | Ohm | 3 corners | filter_modes | extracted CFOA |
+| IOUT impedance at 1 MHz | at least 100 | 337 | 350 | 362 | kOhm | 3 corners | filter_modes | extracted CFOA |
+| settling after a select pin toggles, slowest edge | at most 1 | 0.118 | 0.138 | 0.162 | us | 3 corners | mode_settle | extracted CFOA |
+| LP difference, model against transistors, 0.1 to 10 MHz | at most 0.5 | 0.041 | 0.055 | 0.076 | dB | 3 corners | model | model against extracted CFOA |
 <!-- end of results table -->
 
 The drawn CFOA passes DRC with zero errors and matches its schematic in LVS (`signoff run signoff/cfoa.toml`, which ends in SIGNOFF PASS). The project's own latch-up and wide-metal measurement, cells/kit_rules.py, gives a worst LU.b distance of 11.5 um against 20 um and no spacing violation on build/gds/cfoa.gds.
 
 ![Magnitude of the four outputs at the three corners, extracted CFOA](doc/plots/filter_response.png)
 
-The crossing columns come from `make -j4 crossings` with the offset trim in place, its switch lengths one step before the final ones (unit switches 0.45 um in most benches, all switches 0.6 um in the cfoa_dc, startup, wake and some filter_ac runs), except the trim search at ss 3.0 V 85 C and ff 3.0 V 85 C, run again with the final design. The offset rows there are met at every crossing. The three-corner and sample columns come from the clean-clone run of .ci/run at the commit before this table was written, whose signoff run of drucfoabiquad ended SIGNOFF OPEN with only pending rows open. The logic and flow rows come from the logic and flow benches of the same signoff run, the macro rows from its macro bench, which runs the register's RTL in Icarus inside ngspice.
+The crossing columns come from `make -j4 crossings` run before the mode gates and the all-pass divider were added, with the offset trim in place and its switch lengths one step before the final ones (unit switches 0.45 um in most benches, all switches 0.6 um in the cfoa_dc, startup, wake and some filter_ac runs), except the trim search at ss 3.0 V 85 C and ff 3.0 V 85 C, run again with the offset trim final and before the modes. The offset rows there are met at every crossing. The mode rows have no crossing runs. The three-corner and sample columns come from the clean-clone run of .ci/run at the commit before this table was written, whose signoff run of drucfoabiquad ended SIGNOFF OPEN with only pending rows open. The logic and flow rows come from the logic and flow benches of the same signoff run, the macro rows from its macro bench, which runs the register's RTL in Icarus inside ngspice.
 
-The response plot is drawn by doc/plots/plot_response.py from the filter_ac run folders of the same `signoff run`; the datasheet also holds the CFOA's gain-2 response and the wake transient, drawn by doc/plots/plot_cfoa_gain2.py and doc/plots/plot_wake.py, the trim curve, drawn by doc/plots/plot_trim.py from the run folders of `make trim-sweep`, and the layout plot, drawn by doc/plots/plot_layout.py (`make plots`). The row limits are the specification's, except those of the trim rows, the power-up bits and the code-write settling, which are the project's own. Min and max of a row judged at tt only take in the other corners for information. The project's own rows (notch frequency, X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm, the filter with 5 pF on every output, the outputs in PD and the model's parameters) are in the datasheet. Rows still unmet and parts not yet built stand in `signoff/pending`, which CI prints.
+The response plot is drawn by doc/plots/plot_response.py from the filter_ac run folders of the same `signoff run`; the datasheet also holds the CFOA's gain-2 response, the wake transient and the all-pass and current-mode curves, drawn by doc/plots/plot_cfoa_gain2.py, doc/plots/plot_wake.py and doc/plots/plot_modes.py, the trim curve, drawn by doc/plots/plot_trim.py from the run folders of `make trim-sweep`, and the layout plot, drawn by doc/plots/plot_layout.py (`make plots`). The row limits are the specification's, except those of the trim rows, the power-up bits and the code-write settling, which are the project's own. Min and max of a row judged at tt only take in the other corners for information. The project's own rows (notch frequency, X current, Rx tracking, headroom, offsets, PD gate stress, f0 without output loads and with VREF at 0 Ohm, the filter with 5 pF on every output, the outputs in PD and the model's parameters) are in the datasheet. Rows still unmet and parts not yet built stand in `signoff/pending`, which CI prints.
 
 ## Pins
 
 | pin | direction | description |
 |---|---|---|
 | IN | input | signal around VREF |
-| LP, BP, HP, BR | output | each drives up to 5 pF in parallel with 10 kOhm through its own buffer; floats in PD (705 to 736 kOhm at 2 MHz over the corners, feedthrough from IN at most -116.9 dB) |
+| LP, BP, HP, BR | output | each drives up to 5 pF in parallel with 10 kOhm through its own buffer; floats in PD (705 to 735 kOhm at 2 MHz over the corners, feedthrough from IN at most -115.8 dB) |
 | VREF | input | mid-rail reference, VDD/2, source impedance at most 50 Ohm |
 | PD | input | high turns every current off |
 | AP, IMODE, OMODE | input, VDD level | all-pass at BR (or IOUT), current input at IIN, current output at IOUT; must not float |
