@@ -314,9 +314,9 @@ VREF source
 
 The outputs are referred to VREF, but the VREF pin is not a common-mode node.
 R1, R2, C1 and C2 return their signal currents into it, so its source
-impedance enters the filter. At 50 Ohm f0 is about 0.4% higher than at
+impedance enters the filter. At 50 Ohm f0 is 0.25 to 0.35% higher than at
 0 Ohm. Over the three corners the notch seen against the external mid-rail
-source is 40.5 dB or deeper with 50 Ohm and 34.5 dB or deeper with 0 Ohm.
+source is 44.4 dB or deeper with 50 Ohm and 36.3 dB or deeper with 0 Ohm.
 The source impedance must not exceed 50 Ohm. VREF must be able to sink and
 source the signal currents of R1, R2, C1 and C2 (tens of uA at the peak of
 a 100 mV signal) at a low impedance across the filter's band, so a resistive
@@ -361,7 +361,7 @@ Offset
 ~~~~~~
 
 The outputs carry a DC offset against VREF. Its systematic part is within
--27.1 to +36.2 mV at LP and within +-44.4 mV at BP and HP over the three
+-27.1 to +36.2 mV at LP and within +-44.8 mV at BP and HP over the three
 corners, and within -44.8 to +61.3 mV at LP and +-114 mV at BP and HP over
 the crossings (DC offsets below). Over 30 mismatch samples at tt the LP
 offset has 51.3 mV one sigma and spans -84.6 to +97.5 mV, 3 samples outside
@@ -531,25 +531,25 @@ a levelup tied to power up at 0, the reset code of both trims.
      - ss
      - ff
    * - untrimmed LP and BR
-     - +7.9, -8.0 mV
-     - +36.2, -17.1 mV
+     - +7.8, -8.0 mV
+     - +36.2, -17.2 mV
      - -27.1, +5.1 mV
    * - LP and BR codes
      - -1, -1
      - -5, -1
      - +3, -1
    * - trimmed LP and BR
-     - +0.0, +0.7 mV
-     - +1.4, +1.7 mV
-     - -1.1, +1.6 mV
+     - -0.0, +0.8 mV
+     - +1.5, +1.7 mV
+     - -1.1, +1.7 mV
    * - trimmed BP and HP
      - +1.5, +0.1 mV
-     - -37.9, -40.9 mV
-     - +44.1, +43.1 mV
+     - -38.2, -41.0 mV
+     - +44.5, +43.1 mV
    * - LP step and BR step, a code
-     - 7.56, 5.52 mV
-     - 6.82, 5.14 mV
-     - 8.69, 6.25 mV
+     - 7.55, 5.55 mV
+     - 6.81, 5.17 mV
+     - 8.68, 6.28 mV
    * - negative against positive step
      - 1.022
      - 1.018
@@ -564,10 +564,11 @@ more than half a step away. The offsets are DC, where the capacitor banks
 carry no current, so the f0 code does not move them and the bench keeps the
 reset f0 code. BP and HP carry the integrators' own offsets, which the trim
 does not reach. Over 30 mismatch samples at tt the untrimmed LP offset
-spans -97.7 to +90.8 mV. In all 30 the trimmed LP offset lies within
--3.7 to +3.5 mV and BR within -2.7 to +2.6 mV. A transient that ngspice
+spans -91.8 to +89.1 mV. In all 30 the trimmed LP offset lies within
+-3.5 to +3.9 mV and BR within -2.4 to +2.7 mV. A transient that ngspice
 stops with a timestep too small is taken again once with BR's code lines
-100 ns after LP's (one of the 33 runs). The macro bench's offsets at f0 code
+100 ns after LP's (none in the last CI run, one of the 33 runs in the run
+before the modes were added). The macro bench's offsets at f0 code
 22 equal those at the reset f0 code to 0.1 uV.
 
 A trim holds at the temperature where it was found. The untrimmed LP offset
@@ -879,26 +880,26 @@ DC offsets
      - ss
      - ff
    * - LP
-     - +7.9 mV
+     - +7.8 mV
      - +36.2 mV
      - -27.1 mV
    * - BP
-     - +1.3 mV
-     - -38.4 mV
-     - +44.4 mV
+     - +1.4 mV
+     - -38.6 mV
+     - +44.8 mV
    * - HP
      - -0.2 mV
      - -42.1 mV
-     - +44.0 mV
+     - +44.1 mV
    * - BR
      - -8.0 mV
-     - -17.1 mV
+     - -17.2 mV
      - +5.1 mV
 
 From the filter_dc testbench in the same run, extracted CFOA. Each buffer
 copies its CFOA's W stage, so a pin sits within a few mV of its loop node.
-Over 30 mismatch samples at tt the untrimmed LP offset spans -97.7 to
-+90.8 mV, and 2 samples lie outside the project's own budget of 80 mV (see
+Over 30 mismatch samples at tt the untrimmed LP offset spans -91.8 to
++89.1 mV, and 4 samples lie outside the project's own budget of 80 mV (see
 the pending list). The offset trim below takes every sample within 4 mV.
 
 Power-down

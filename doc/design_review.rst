@@ -441,7 +441,8 @@ register.
        offset bench at every corner and sample. Longer Z mirror devices
        when the CFOA is next drawn are not built.
      - offset bench in signoff run: LP and BR within +-10 mV at tt, ss, ff
-       and in all 30 samples (LP -3.7 to +3.5 mV, BR -2.7 to +2.6 mV); a
+       and in all 30 samples (LP -3.5 to +3.9 mV, BR -2.4 to +2.7 mV in the
+       CI run with the modes); a
        run that ngspice stops with a timestep too small is taken again once
        with BR's lines 100 ns after LP's (doc/notes, Offset trim, first
        cut). lp_offset_mismatch, the untrimmed row, stays pending with
