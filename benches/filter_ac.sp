@@ -43,7 +43,9 @@ save v(in) v(mid) v(hp) v(bp) v(lp) v(br) v(xf.z2) v(xf.z3) v(typ) i(vr1) i(vc1)
 op
 let typ = v(typ)
 
-ac dec 200 100k 100meg
+* 100 points a decade: the peak, notch and -3 dB points come from fits across samples, and against
+* 200 a decade at the three corners the notch moved by at most 0.4 dB and 0.01% of f0
+ac dec 100 100k 100meg
 let in = v(in) - v(mid)
 let hp = v(hp) - v(mid)
 let bp = v(bp) - v(mid)
@@ -66,7 +68,7 @@ alter rlp = 1e9
 alter rbp = 1e9
 alter rhp = 1e9
 alter rbr = 1e9
-ac dec 200 100k 100meg
+ac dec 100 100k 100meg
 let in = v(in) - v(mid)
 let hp = v(hp) - v(mid)
 let bp = v(bp) - v(mid)
@@ -82,7 +84,7 @@ alter rbp = 10k
 alter rhp = 10k
 alter rbr = 10k
 alter rref = 1e-3
-ac dec 200 100k 100meg
+ac dec 100 100k 100meg
 let in = v(in) - v(mid)
 let hp = v(hp) - v(mid)
 let bp = v(bp) - v(mid)
@@ -98,7 +100,7 @@ alter clp = 5p
 alter cbp = 5p
 alter chp = 5p
 alter cbr = 5p
-ac dec 200 100k 100meg
+ac dec 100 100k 100meg
 let in = v(in) - v(mid)
 let hp = v(hp) - v(mid)
 let bp = v(bp) - v(mid)
