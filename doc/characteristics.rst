@@ -53,25 +53,25 @@
      - at least 26
      - 40.1
      - 47.8
-     - 59.6
+     - 59.3
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch against the BP peak frequency
      - -2 to +2
-     - -1.38
+     - -1.37
      - -0.81
-     - -0.03
+     - -0.02
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - the same with VREF at 0 Ohm
      - -2 to +2
-     - -1.65
+     - -1.64
      - -1.09
-     - -0.31
+     - -0.30
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
@@ -80,7 +80,7 @@
      - at least 26
      - 34.3
      - 36.8
-     - 37.7
+     - 37.6
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
@@ -143,16 +143,16 @@
      - at least 26
      - 40.3
      - 48.0
-     - 59.9
+     - 59.4
      - dB
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings
      - extracted CFOA
    * - notch against the BP peak, 5 pF
      - -2 to +2
-     - 0.75
-     - 1.33
-     - 2.11
+     - 0.76
+     - 1.34
+     - 2.10
      - %
      - 3 corners, 30 samples, 9 crossings
      - filter_ac, crossings

@@ -316,7 +316,7 @@ The outputs are referred to VREF, but the VREF pin is not a common-mode node.
 R1, R2, C1 and C2 return their signal currents into it, so its source
 impedance enters the filter. At 50 Ohm f0 is 0.25 to 0.35% higher than at
 0 Ohm. Over the three corners the notch seen against the external mid-rail
-source is 44.4 dB or deeper with 50 Ohm and 36.3 dB or deeper with 0 Ohm.
+source is 44.3 dB or deeper with 50 Ohm and 36.3 dB or deeper with 0 Ohm.
 The source impedance must not exceed 50 Ohm. VREF must be able to sink and
 source the signal currents of R1, R2, C1 and C2 (tens of uA at the peak of
 a 100 mV signal) at a low impedance across the filter's band, so a resistive

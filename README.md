@@ -50,10 +50,10 @@ The main rows of the datasheet's characteristics table. Typ is the figure at tt 
 |---|---|---|---|---|---|---|---|---|
 | f0_norm, BP peak times R1C1(corner)/R1C1(tt) | 4.7 to 5.3 | 4.902 | 4.963 | 5.036 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
 | Q | 0.62 to 0.85 | 0.691 | 0.700 | 0.709 |  | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| notch depth | at least 26 | 40.1 | 47.8 | 59.6 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| notch against the BP peak frequency | -2 to +2 | -1.38 | -0.81 | -0.03 | % | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch depth | at least 26 | 40.1 | 47.8 | 59.3 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch against the BP peak frequency | -2 to +2 | -1.37 | -0.81 | -0.02 | % | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
 | f0_norm, 5 pF and 10 kOhm on every output | 4.7 to 5.3 | 4.796 | 4.858 | 4.945 | MHz | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
-| notch depth, 5 pF | at least 26 | 40.3 | 48.0 | 59.9 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
+| notch depth, 5 pF | at least 26 | 40.3 | 48.0 | 59.4 | dB | 3 corners, 30 samples, 9 crossings | filter_ac, crossings | extracted CFOA |
 | f0 at the trimmed code | 4.95 to 5.05 | 4.984 | 5.002 | 5.017 | MHz | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
 | Q at the trimmed code | 0.62 to 0.85 | 0.697 | 0.700 | 0.701 |  | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
 | notch depth at the trimmed code | at least 26 | 38.7 | 48.1 | 54.7 | dB | 3 corners, 9 crossings | trim, crossings | extracted CFOA |
