@@ -15,13 +15,25 @@ FULL_SUPPLY_GATE_L = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
 STRESS_NAMES = ("vds_v", "vgs_v", "vgd_v", "vgb_v")
 
 
-def _one_sweep(folder, runs):
-    first, *others = FILTER_RUNS
+def _one_sweep(folder, runs, files=FILTER_RUNS):
+    first, *others = files
     f = runs[first][0]
     for run in others:
         if not np.array_equal(runs[run][0], f):
-            raise MeasureError(f"{folder / FILTER_RUNS[run]}: frequency sweep differs from that of "
-                               f"{FILTER_RUNS[first]}")
+            raise MeasureError(f"{folder / files[run]}: frequency sweep differs from that of {files[first]}")
+
+
+def _window_settle(t, y, t0, t1, what):
+    """Time from t0 until y stays within 1% of its settled value, the mean of the window's last tenth."""
+    final = figures.window_mean(t, y, t1 - 0.1 * (t1 - t0), t1)
+    band = 0.01 * abs(final)
+    if not band > 0:
+        raise MeasureError(f"{what} is zero, no band to settle into")
+    inside = (t >= t0) & (t <= t1)
+    after = inside & (t > t0)
+    if not np.any(np.abs(y[after] - final) > band):
+        return 0.0
+    return figures.settle_time(t[inside], y[inside], t0, final, band)
 
 
 def filter_ac(folder):
@@ -225,19 +237,8 @@ def code_write(folder):
     if not all(a < b for a, b in zip(edges, edges[1:])):
         raise MeasureError(f"write times {edges} do not rise")
 
-    settles = []
-    for t0, t1 in zip(edges, edges[1:]):
-        # settled value from the last tenth before the next write
-        final = figures.window_mean(t, v["lp"], t1 - 0.1 * (t1 - t0), t1)
-        band = 0.01 * abs(final)
-        if not band > 0:
-            raise MeasureError("low-pass output is zero, no band to settle into")
-        inside = (t >= t0) & (t <= t1)
-        after = inside & (t > t0)
-        if not np.any(np.abs(v["lp"][after] - final) > band):
-            settles.append(0.0)
-        else:
-            settles.append(figures.settle_time(t[inside], v["lp"][inside], t0, final, band))
+    # settled value from the last tenth before the next write
+    settles = [_window_settle(t, v["lp"], t0, t1, "low-pass output") for t0, t1 in zip(edges, edges[1:])]
 
     return {
         "code_write_zero_us": settles[0] * 1e6,
@@ -258,19 +259,8 @@ def mode_settle(folder):
     if edges[-1] + scalars["window"] > scalars["t_stop"] * (1 + 1e-9):
         raise MeasureError(f"the last edge's window ends after the run, at {edges[-1] + scalars['window']:g} s")
 
-    settles = []
-    for t0, output in zip(edges, MODE_EDGES):
-        t1 = t0 + scalars["window"]
-        final = figures.window_mean(t, v[output], t1 - 0.1 * (t1 - t0), t1)
-        band = 0.01 * abs(final)
-        if not band > 0:
-            raise MeasureError(f"{output} is zero after the edge at {t0:g} s, no band to settle into")
-        inside = (t >= t0) & (t <= t1)
-        after = inside & (t > t0)
-        if not np.any(np.abs(v[output][after] - final) > band):
-            settles.append(0.0)
-        else:
-            settles.append(figures.settle_time(t[inside], v[output][inside], t0, final, band))
+    settles = [_window_settle(t, v[output], t0, t0 + scalars["window"], f"{output} after the edge at {t0:g} s")
+               for t0, output in zip(edges, MODE_EDGES)]
 
     names = ("ap_on", "ap_off", "imode_on", "imode_off", "omode_on", "omode_off")
     return {f"mode_settle_{name}_us": settle * 1e6 for name, settle in zip(names, settles)} | {
@@ -297,10 +287,8 @@ def filter_modes(folder):
     runs = {run: read_table(folder / name, "frequency", nodes, scalars["f_stop"], complex_values=True,
                             start=scalars["f_start"])
             for run, (name, nodes) in MODES_RUNS.items()}
+    _one_sweep(folder, runs, {run: name for run, (name, _) in MODES_RUNS.items()})
     f = runs["voltage"][0]
-    for run, (name, _) in MODES_RUNS.items():
-        if not np.array_equal(runs[run][0], f):
-            raise MeasureError(f"{folder / name}: frequency sweep differs from that of modes_voltage.txt")
     band = f <= MODES_STOP_HZ
     voltage, ap, tz = runs["voltage"][1], runs["ap"][1], runs["tz"][1]
     cm, cm_ap, tc, tc_load = runs["cm"][1], runs["cm_ap"][1], runs["tc"][1], runs["tc_load"][1]
