@@ -688,7 +688,7 @@
      - tt only
      - macro
      - extracted CFOA with the RTL in Icarus
-   * - all-pass ripple at BR with AP high, 0.1 to 10 MHz
+   * - all-pass ripple at BR with AP high, 0.1 to 10 MHz, into 1 pF and 10 kOhm
      - at most 0.5
      - 0.26
      - 0.30

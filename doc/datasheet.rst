@@ -199,7 +199,8 @@ every mode, so BP's load does not change with AP. Its taps are 4/11 for the
 voltage output and 6/11 for the current output, 12/11 of the ideal third and
 half, which makes up the droop of the notch summer's closed loop and of the
 BR buffer at f0 (1/3 gave 0.87 dB of ripple). A cap_cmim across each section
-keeps the taps flat against the capacitance of the selector and of Y4.
+keeps the taps flat against the capacitance of the selector and of Y4. With
+the rated 5 pF on BR the output pole takes the all-pass ripple above 0.5 dB.
 
 With OMODE high the notch summer's feedback resistor is cut at its BR end
 and Z4 drives IOUT, so the X4 current (HP + LP - 2 Y4)/(r + 2 Rx) leaves at
@@ -216,7 +217,7 @@ The BR pin follows Z4 and stays near VREF while IOUT is held there.
      - ss
      - ff
      - limit
-   * - all-pass ripple at BR, 0.1 to 10 MHz
+   * - all-pass ripple at BR, 0.1 to 10 MHz, into 1 pF and 10 kOhm
      - 0.30 dB
      - 0.32 dB
      - 0.26 dB
@@ -342,9 +343,11 @@ PD and wake
 ~~~~~~~~~~~
 
 PD is a CMOS input at VDD level and must not float. With PD high the macro
-draws at most 10.3 nA at ff with IN at VREF (17.4 nA with IN at VSS), and the
+draws at most 10.3 nA from VDD and VDDD together at ff with IN at VREF
+(17.4 nA with IN at VSS), and the
 four pins float: each shows 705 to 735 kOhm at 2 MHz over the corners, and
-a 0.3 V sine on IN reaches no pin above -115.8 dB. A following stage that must hold a level in
+a 0.3 V sine on IN reaches no pin above -115.8 dB into 10 kOhm and 1 pF to the
+mid-rail. A following stage that must hold a level in
 PD needs its own bias. After PD falls, the bias restarts and LP is within
 1% of its final value 0.62 us later at tt, 0.74 us at ss and 0.55 us at
 ff, and within 0.56 to 0.71 us over the crossings. Allow 0.8 us before
@@ -354,8 +357,11 @@ way LP moves away from its final value, to +307 mV above VREF at ss for a
 final -160 mV and about +300 mV at tt and ff (wake plot under Power-down).
 From a
 VDD ramp with PD low the bias starts by itself (supply current equal to that
-of a forced start at every corner and crossing). IN may sit anywhere between
-the rails in PD.
+of a forced start at every corner and crossing), more slowly than after PD
+falls, so the wake time above applies from PD falling and not from power-up.
+IN may sit anywhere between the rails in PD, but it still sees r and the
+all-pass divider to VREF, tens of kOhm, so an IN held away from VREF drives a
+current through the VREF source.
 
 Offset
 ~~~~~~
@@ -481,6 +487,10 @@ response at that code. The code curve below comes from ``make trim-sweep``,
 which sweeps all 64 codes at each corner: f0 falls at every code at tt, ss
 and ff, and the largest step is 1.02%, from code 0 to code 1, below every
 code that the search chooses.
+
+A held f0 code does not follow temperature or supply. Held from 27 C and
+3.3 V, f0 leaves the 1% window at -40 C and at 85 C, so where 1% must hold in
+use the code is found again at the temperature of use.
 
 .. figure:: plots/trim_curve.png
    :width: 70%
@@ -748,7 +758,8 @@ With VDD, VDDD and VREF up, hold RSTN low and release it, then:
 
 #. With PD low and a known input, find the f0 code whose band-pass peak lies
    nearest 5.0 MHz (f0 falls with every code, so bisection works), and write
-   it to address 0.
+   it to address 0, at the temperature of use, since a held code does not
+   follow temperature or supply (f0 trim, above).
 #. With IN at VREF, write LP offset codes to address 1 and keep the one that
    leaves LP nearest VREF. One code moves LP by about 7.6 mV.
 #. Then write BR offset codes to address 2 and keep the one that leaves BR
@@ -910,8 +921,8 @@ outputs (YS, ys2 and through the ladder YSH and YSN) are parked on VREF, the
 gates of each diamond's output devices are parked on their own source so
 that X and W float whatever pulls them, and a series switch opens every
 level shifter. The output buffers hold their output devices off in the same
-way, so every pin floats behind its rppd. Supply current in PD is 10.3 nA
-at ff with IN at VREF (supply, same run).
+way, so every pin floats behind its rppd. Supply current in PD, the current
+of VDD and VDDD, is 10.3 nA at ff with IN at VREF (supply, same run).
 
 .. list-table::
    :header-rows: 1

@@ -882,6 +882,13 @@ ff, in the signoff run of the CI.
      - low
      - Stated in the datasheet.
      - Reading only.
+   * - D1
+     - Five document statements read wider than their runs: all-pass ripple
+       and PD feedthrough without load, held f0 code, PD current and IN,
+       power-up time.
+     - low
+     - Conditions named in the README and datasheet.
+     - Documents only; no project bench covers them.
 
 The review found no fault in the IN gate's non-linearity (HD3 estimated near
 -90 dBc at tt), in the feedback gate's place at the BR end (it scales BR,

@@ -1,8 +1,8 @@
 # drucfoabiquad
 
-drucfoabiquad is a power-gated, continuous-time universal biquad macro for IHP SG13G2. Four CMOS current-feedback op-amps (CFOAs) form a loop of two integrators and two summers and give low-pass (LP), band-pass (BP), high-pass (HP) and notch (BR) outputs at once, at a 5.0 MHz pole frequency with Q of 0.707. A constant-gm bias feeds the CFOAs, and the PD pin turns the whole macro off between bursts. C1 and C2 each carry a 6-bit capacitor bank on one code, which trims the absolute f0 to within 1% of 5.0 MHz at every corner, and two signed current DACs trim the LP and BR offsets to within 10 mV. Three select pins turn the notch output into an all-pass (AP) and the filter into its transimpedance (IMODE, current input IIN), transconductance (OMODE, current output IOUT) and current-mode forms, the four modes of the mixed-mode biquad in section 4.2 of "Design of a CMOS-compatible CFOA and its application in linear and non-linear circuits". The three codes are held by trim_reg, a serial register in the chip's 1.2 V core domain, written in SystemVerilog and placed and routed with the kit's standard cells by the stock OpenROAD flow. Every device is sg13_hv MOS, rppd or cap_cmim, for 3.0 to 3.6 V and -40 to 85 C.
+drucfoabiquad is a power-gated, continuous-time universal biquad macro for IHP SG13G2. Four CMOS current-feedback op-amps (CFOAs) form a loop of two integrators and two summers and give low-pass (LP), band-pass (BP), high-pass (HP) and notch (BR) outputs at once, at a 5.0 MHz pole frequency with Q of 0.707. A constant-gm bias feeds the CFOAs, and the PD pin turns the whole macro off between bursts. C1 and C2 each carry a 6-bit capacitor bank on one code, which trims the absolute f0 to within 1% of 5.0 MHz at the temperature and supply where the code is found, and two signed current DACs trim the LP and BR offsets to within 10 mV. Three select pins turn the notch output into an all-pass (AP) and the filter into its transimpedance (IMODE, current input IIN), transconductance (OMODE, current output IOUT) and current-mode forms, the four modes of the mixed-mode biquad in section 4.2 of "Design of a CMOS-compatible CFOA and its application in linear and non-linear circuits". The three codes are held by trim_reg, a serial register in the chip's 1.2 V core domain, written in SystemVerilog and placed and routed with the kit's standard cells by the stock OpenROAD flow. Every device is sg13_hv MOS, rppd or cap_cmim, for 3.0 to 3.6 V and -40 to 85 C.
 
-The design absorbs its parasitics instead of fighting them. Each integrator's time constant contains the CFOA's X resistance, the capacitance on its Z node and the loaded gain of its W follower, so the drawn R1, R2, C1 and C2 sit below their nominal values and f0 is centred on the loaded loop. The bias is a beta multiplier on rppd, the same material as R1 and R2, and every follower sits in its own well with its bulk on its source, free of body effect. Rx and the W output resistance therefore track R1 over process and temperature (Rx/R1 stays within 0.102 to 0.109 over the three corners), and f0 follows R1C1. Two replicas of the CFOA input diamond in the bias cell give the summers' Y inputs taps at REF - 3/2 Vos and REF - 4/3 Vos, which null the systematic offset at LP and BR. Lead capacitors across the HP summer's BP and LP resistors cancel most of its lag. The loop nodes drive no pin: each output has its own buffer, a quarter-scale copy of the CFOA's Z to W follower fed from that CFOA's Z node, so a load of up to 5 pF in parallel with 10 kOhm moves neither f0 nor the notch, and in PD the pins float.
+The design absorbs its parasitics instead of fighting them. Each integrator's time constant contains the CFOA's X resistance, the capacitance on its Z node and the loaded gain of its W follower, so the drawn R1, R2, C1 and C2 sit below their nominal values and f0 is centred on the loaded loop. The bias is a beta multiplier on rppd, the same material as R1 and R2, and every follower sits in its own well with its bulk on its source, free of body effect. Rx and the W output resistance therefore track R1 over process and temperature (Rx/R1 stays within 0.102 to 0.109 over the three corners), and f0 follows R1C1. Two replicas of the CFOA input diamond in the bias cell give the summers' Y inputs taps at REF - 3/2 Vos and REF - 4/3 Vos, which null the systematic offset at LP and BR. Lead capacitors across the HP summer's BP and LP resistors cancel most of its lag. The loop nodes drive no pin: each output has its own buffer, a quarter-scale copy of the CFOA's Z to W follower fed from that CFOA's Z node, so the resistance of a load of up to 5 pF in parallel with 10 kOhm moves neither f0 nor the notch, while 5 pF lowers the BP peak at the pin by about 2%, and in PD the pins float.
 
 ## Block diagram
 
@@ -86,7 +86,7 @@ The main rows of the datasheet's characteristics table. Typ is the figure at tt 
 | f0 move written over SCK, SDI and CSB, against the AC search | -0.3 to +0.3 (tt) | -0.19 | -0.19 | -0.19 | % | tt only | macro | extracted CFOA with the RTL in Icarus |
 | LP move written over the serial port, against the offset search | -2 to +2 (tt) | 0 | 0 | 0 | mV | tt only | macro | extracted CFOA with the RTL in Icarus |
 | wrong code bits at the switch gates after the writes | 0 (tt) | 0 | 0 | 0 |  | tt only | macro | extracted CFOA with the RTL in Icarus |
-| all-pass ripple at BR with AP high, 0.1 to 10 MHz | at most 0.5 | 0.26 | 0.30 | 0.32 | dB | 3 corners | filter_modes | extracted CFOA |
+| all-pass ripple at BR with AP high, 0.1 to 10 MHz, into 1 pF and 10 kOhm | at most 0.5 | 0.26 | 0.30 | 0.32 | dB | 3 corners | filter_modes | extracted CFOA |
 | all-pass phase at the BP peak against the ideal | -10 to +10 | -12.8 | -11.8 | -11.1 | deg | 3 corners | filter_modes | extracted CFOA |
 | f0_norm in transimpedance mode, IIN to BP | 4.7 to 5.3 | 4.894 | 4.894 | 4.906 | MHz | 3 corners | filter_modes | extracted CFOA |
 | current-mode notch depth, IOUT against IIN | at least 26 | 35.0 | 35.4 | 36.2 | dB | 3 corners | filter_modes | extracted CFOA |
@@ -111,7 +111,7 @@ The response plot is drawn by doc/plots/plot_response.py from the filter_ac run 
 | pin | direction | description |
 |---|---|---|
 | IN | input | signal around VREF |
-| LP, BP, HP, BR | output | each drives up to 5 pF in parallel with 10 kOhm through its own buffer; floats in PD (705 to 735 kOhm at 2 MHz over the corners, feedthrough from IN at most -115.8 dB) |
+| LP, BP, HP, BR | output | each drives up to 5 pF in parallel with 10 kOhm through its own buffer; floats in PD (705 to 735 kOhm at 2 MHz over the corners, feedthrough from IN at most -115.8 dB into 10 kOhm and 1 pF to the mid-rail) |
 | VREF | input | mid-rail reference, VDD/2, source impedance at most 50 Ohm |
 | PD | input | high turns every current off |
 | AP, IMODE, OMODE | input, VDD level | all-pass at BR (or IOUT), current input at IIN, current output at IOUT; must not float |
